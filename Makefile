@@ -7,7 +7,7 @@ CONFIG  := signoff/lookahead.toml
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all settle test unit signoff pending clean
+.PHONY: all settle crossings layout test unit signoff pending clean
 
 all: settle
 
@@ -17,23 +17,67 @@ all: settle
 settle:
 	$(SIGNOFF) sim $(CONFIG) settle --corner typical
 
+# Settle runs at the crossings that the three corners leave out, outside CI.
+# Results are recorded in doc/design_notes.rst.
+CROSSINGS := slow:temp=70 fast:temp=0 typical:vdd=3.0 typical:vdd=3.6
+
+crossings:
+	mkdir -p build/crossings
+	for case in $(CROSSINGS); do \
+	  corner=$${case%%:*}; setting=$${case#*:}; \
+	  $(SIGNOFF) sim $(CONFIG) settle --corner $$corner --at $$setting --at slope=0.2,1.0 \
+	    --out build/crossings/$$corner-$${setting/=/-} \
+	    > build/crossings/$$corner-$${setting/=/-}.log 2>&1 & \
+	done; wait
+	cat build/crossings/*.log
+
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+# Every drawn block is redrawn on each call. KLayout exits 0 when a PCell fails
+# inside a script and still writes a GDS, so its log is checked too and the
+# GDS is kept only from a clean run.
+LAYOUT_CELLS := predictor comparator bias sampler
+KLAYOUT      ?= klayout
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+layout:
+	@mkdir -p build/gds
+	@for cell in $(LAYOUT_CELLS); do \
+	  log=build/gds/$$cell.log; \
+	  rm -f build/gds/$$cell.gds build/gds/$$cell.new.gds; \
+	  KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/$$cell.py \
+	    -rd out=build/gds/$$cell.new.gds > $$log 2>&1; status=$$?; \
+	  cat $$log; \
+	  if [ $$status -ne 0 ] || grep -q "ERROR" $$log || [ ! -s build/gds/$$cell.new.gds ]; then \
+	    echo "layout of $$cell failed" >&2; rm -f build/gds/$$cell.new.gds; exit 1; \
+	  fi; \
+	  mv build/gds/$$cell.new.gds build/gds/$$cell.gds; \
+	done
+
 # ------------------------------------------------------------------------------
 # Check
 # ------------------------------------------------------------------------------
-test: unit signoff pending
+test: unit layout signoff pending
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# signoff exits 0 on PASS, OPEN and PARTIAL; the last line is checked too, so
-# that only PASS or OPEN lets the check go on.
+# Every configuration in signoff/ is run whole, the drawn blocks first. signoff
+# exits 0 on PASS, OPEN and PARTIAL, so the last line of each run is checked
+# too, and only PASS or OPEN lets the check go on.
+CONFIGS := $(filter-out $(CONFIG) %.limits.toml,$(sort $(wildcard signoff/*.toml))) $(CONFIG)
+
 signoff:
 	mkdir -p build
-	$(SIGNOFF) run $(CONFIG) 2>&1 | tee build/signoff.log; \
-	status=$${PIPESTATUS[0]}; \
-	verdict=$$(tail -n 1 build/signoff.log); \
-	test $$status -eq 0 || exit $$status; \
-	case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) exit 1 ;; esac
+	for config in $(CONFIGS); do \
+	  log=build/$$(basename $$config .toml).log; \
+	  $(SIGNOFF) run $$config 2>&1 | tee $$log; \
+	  status=$${PIPESTATUS[0]}; \
+	  verdict=$$(tail -n 1 $$log); \
+	  test $$status -eq 0 || exit $$status; \
+	  case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) exit 1 ;; esac; \
+	done
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -34,14 +34,17 @@ Rref     vrefsrc vref 1k
 * ------------------------------------------------------------------------------
 * Block and load
 * ------------------------------------------------------------------------------
-Xpred    vin vref vpred pbias pd vddblock 0 predictor
+Xpred    vin vref vpred pbias reset pd vddblock 0 predictor
 * comparator inverting input, a PMOS gate of about 40 um2
 Cload    vpred 0 100f
+* the comparator's reset diode, with its own ammeter
+Vreset   vddblock rsrc 0
+XMreset  reset reset rsrc rsrc sg13_hv_pmos w=2u l=1u
 
 .control
 set num_threads=1
 option reltol=1e-4 method=gear
-save vin vref vpred vblock#branch vrefsrc#branch
+save vin vref vpred vblock#branch vrefsrc#branch vreset#branch
 
 * ------------------------------------------------------------------------------
 * Rest point, power-down released
@@ -60,7 +63,7 @@ tran 2n 42u 0 5n
 let drop = v(vref)-v(vpred)
 let iblock = 1e9*i(vblock)
 let iref = -1e9*i(vrefsrc)
-foreach name pd_idd_na pd_drop wake_cross wake_ref cross4 ref4 drop4 top4 final4 settle4 vpred_min_v avg_idd_na iref_na
+foreach name pd_idd_na pd_drop wake_cross wake_ref cross4 ref4 drop4 top4 final4 settle4 vpred_min_v avg_idd_na iref_na reset_q reset_tail
   let $name = -1e30
 end
 
@@ -84,9 +87,17 @@ meas tran vpred_min_v min v(vpred) from=32u to=42u
 meas tran avg_idd_na avg iblock from=32u to=42u
 meas tran iref_na avg iref from=32u to=42u
 
+* clamp current through RESET on the fourth fall and 0.6 us after it
+let ireset = 1e15*i(vreset)
+let tfall4 = 32u + 1.5u/slope + (10u - 1.5u/slope - 100n)/2
+let tend4 = tfall4 + 300n
+let tafter4 = tfall4 + 600n
+meas tran reset_q integ ireset from=$&tfall4 to=$&tend4
+meas tran reset_tail find ireset at=$&tafter4
+
 * figures, printed only when every measure above succeeded
 let valid = 1
-foreach name pd_idd_na pd_drop wake_cross wake_ref cross4 ref4 drop4 top4 final4 settle4 vpred_min_v avg_idd_na iref_na
+foreach name pd_idd_na pd_drop wake_cross wake_ref cross4 ref4 drop4 top4 final4 settle4 vpred_min_v avg_idd_na iref_na reset_q reset_tail
   let value = $name
   if value = -1e30
     echo "error: measure $name failed"
@@ -111,6 +122,9 @@ if valid = 1
   echo "avg_idd_na = $&avg_idd_na"
   echo "pd_idd_na = $&pd_idd_na"
   echo "iref_na = $&iref_na"
+  let reset_tail_na = 1e-6*reset_tail
+  echo "reset_charge_fc = $&reset_q"
+  echo "reset_tail_na = $&reset_tail_na"
 end
 .endc
 

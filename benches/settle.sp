@@ -35,7 +35,7 @@ VPDL   pd_l   0      0
 
 .control
 set num_threads=1
-save vin vref zc xdut.vbias vdd#branch vddl#branch vref#branch
+save vin vref zc xdut.vbias xdut.pbias xdut.nbias vdd#branch vddl#branch vref#branch
 let tstop = tstart + cycles*period
 tran 20n $&tstop
 
@@ -54,6 +54,17 @@ let supply = -(idd + iddl)*1e6
 let refcur = -iref*1e6
 echo "avg_supply_ua = $&supply"
 echo "vref_current_ua = $&refcur"
+
+* largest PBIAS and NBIAS excursion over the last cycle
+let t2 = tstop - period
+meas tran pbias_max max v(xdut.pbias) from=$&t2 to=$&tstop
+meas tran pbias_min min v(xdut.pbias) from=$&t2 to=$&tstop
+meas tran nbias_max max v(xdut.nbias) from=$&t2 to=$&tstop
+meas tran nbias_min min v(xdut.nbias) from=$&t2 to=$&tstop
+let pbias_step = (pbias_max - pbias_min)*1e3
+let nbias_step = (nbias_max - nbias_min)*1e3
+echo "pbias_step_mv = $&pbias_step"
+echo "nbias_step_mv = $&nbias_step"
 let points = length(time)
 echo "time_points = $&points"
 .endc

@@ -38,6 +38,62 @@ name the run that made them. All runs so far are on the schematic.
    mirrored up into VBIAS, so the lift fades as the tail nears 1 uA. The same
    run then settled VBIAS at 2.4 V within 5 us with no overshoot.
 
+1.4 Comparator reset with a ramp-only low time
+   With VIN low for 0.5 us before each ramp and high 40 us after it (timing
+   bench, light load, typical, 1 V/us) the comparator did not reset. OUT could
+   fall only through the mirror at the tail current and STAGE rose through the
+   100 nA load, so the next trip came early, the pump lowered the tail, and
+   from cycle 9 ZC stayed high. The predictor clamp now draws its current
+   (229 to 289 fC on each fall over the corners, predictor bench) through a
+   new net, RESET, and the comparator mirrors half of it onto the OTA mirror
+   diode and half onto STAGE. ZC now falls 88 to 94 ns after the fall starts
+   at every corner (comparator bench, schematic, 100 nA tail), and the light
+   load case trips once in every cycle (-5.67 mV at typical, 1 V/us,
+   schematic, with the earlier pump).
+
+1.5 Start-up from VBIAS at VDD lost its long pump phase
+   With the fast reset, the startup bench from VBIAS at VDD gave +499.9 mV
+   from cycle 60 at the slow corner and +500.6 mV at typical (schematic). The
+   12 nA floor alone trips the comparator 4.07 us into the cycle, at the top
+   of the ramp, and TRIP now falls 86 ns after VIN falls, so the pump phase
+   was only about 1.65 us and VBIAS moved 5 mV a cycle. The slow reset of the
+   first circuit had held TRIP high several microseconds into the low dwell.
+   A copy with the floor doubled to 24 nA met the row at typical (1.36 mV,
+   0.016 mV peak-to-peak, schematic, earlier pump). The floor is now 24 nA.
+
+1.6 First-stage load kicked PBIAS
+   Five 2/8 um load units swung their drains by 2 V at every edge (PBIAS
+   -10 mV at the trip and +9 mV at the reset). One 1/1.2 um device gives the
+   same 100 nA at every corner with a tenth of the overlap. The settle bench
+   at typical, 0.5 V/us, then gave pbias_step_mv = 1.40, nbias_step_mv = 0.38
+   and -0.15 mV of trip error against -2.00 mV before (schematic).
+
+1.7 Crowbar in the first inverter
+   STAGE crossed the first inverter slowly, with 178 nA average through it
+   (typical, 0.5 V/us, 60 nA tail, scratch deck of comparator and predictor).
+   Hysteresis from XM6 and a weak 0.5/4 um PMOS in that inverter bring it to
+   16.7 nA. A settle run at typical, 0.5 V/us, with a seeded trrandom source
+   on VIN (1.8 mV held for 50 ns, about 400 nV/rtHz, an estimate from a
+   .noise run that gave 150 to 370 nV/rtHz input-referred from 0.1 to 3 MHz)
+   tripped exactly once in each of its 80 cycles (schematic, scratch deck
+   outside the project).
+
+1.8 Power-down leakage through the reset copies
+   With one shared power-down switch the held STAGE leaked through both reset
+   copies into the mirror, and the powerdown bench at the fast corner gave
+   48.96 nA against 47.77 nA before. Each copy now has its own switch, and
+   the same bench gives 47.62 nA (schematic).
+
+1.9 Threshold read across a snapping stage
+   With hysteresis the stage snaps within one 0.5 mV sweep step, over which
+   OUT moves 50 to 100 mV, and one mismatch sample read a threshold of
+   1.455 V. On the extracted comparator the fine sweep at VPRED = 0.485 V
+   also held isolated points on the other branch (OUT 2.26 V with STAGE at
+   0.2 mV), and interpolation gave a ceiling margin of -0.067 V. The bench
+   now sweeps 2 uV steps just below the trip and takes the threshold as the
+   highest OUT at which STAGE is still high. The extracted comparator then
+   gives 0.43 to 0.49 V of margin over the corners.
+
 2. Simulation
 -------------
 
@@ -143,6 +199,36 @@ name the run that made them. All runs so far are on the schematic.
    is high. Both decks set rshunt (10 Tohm and 1 Tohm) for the bench alone,
    and pump_block corrects its leakage figures for it.
 
+3.9 Runaway at 200 kHz
+   Each steering edge of out2 drew about 3 fC from the cascode bias lines VCN
+   and VCP, which legs of 1.8 nA restore. At 200 kHz (pump and sampler in a
+   scratch deck, typical, TRIP high 2.2 us and low 2.8 us) VCN fell 0.47 V
+   and VCP rose 0.27 V in 11 cycles, out2 lost compliance, and the null sat at
+   -77 mV and still moved. At 100 kHz the same deck gave -1.09 mV. Smaller
+   switched cascodes and 3.6 nA legs now hold both lines within 60 mV.
+
+3.10 Charge per cycle against TRIP-high time
+   out2 now drives PUMP only for a fixed window after TRIP rises (1.59 us at
+   typical, 1.84 us slow, 1.32 us fast, from a ramp capacitor discharged by
+   half an NBIAS unit), and HOLD is parked at VREF for the rest of the cycle
+   while out2 trims. HOLD settles through out1 with a time constant of 1 to
+   2.5 us, longer than the shortest TRIP-low time, so out2 could not be
+   trimmed at the null of out1 as planned. It carries its share of the out1
+   offset for the fixed window only. The offset bench gives the same null
+   with TRIP high for 4.5 and 40 us (3-sigma 4.9 mV over 50 samples at
+   typical), and the pump timing bench moves the null by 0.5 mV (typical) to
+   1.4 mV (slow) between 200 kHz, 100 kHz and light load (schematic).
+
+3.11 Window edge and the simulator
+   A latched or self-reinforcing window edge stopped ngspice at the fast
+   corner ("timestep too small") or lost the operating point of the macro at
+   the slow corner, and 1 or 2 um steering switches lost the latter too. The
+   timer has no latch, which costs about 70 nA of short-circuit current while
+   its edge creeps through the timer's inverter and gates. The pump and
+   sampler cell draws 124 nA at typical and 168 nA at the fast corner
+   (pump_block), above the 40 nA budget, while the macro stays well within
+   the 1.5 uA limit.
+
 4. Predictor
 ------------
 
@@ -185,3 +271,73 @@ schematic of this version, run by hand with the sign-off netlists and options.
    normal run (-2.1 mV at cycle 40). The operating point itself needs IBIAS,
    so the run starts with it and removes it, rather than powering up without
    it.
+
+6. Layout
+---------
+
+The predictor, comparator, bias block and sampler are drawn by the scripts in
+layout/ from the kit's PCells. Figures in this section come from the block
+configurations (signoff/BLOCK.toml, extracted) and from the settle bench with
+the drawn blocks extracted.
+
+6.1 Sampler pedestal from the drive wiring
+   The first sampler layout gave 9.4 to 9.9 mV of pedestal (sampler_block,
+   extracted, three corners) against 0.05 to 0.25 mV on the schematic. Most
+   of it came from the bench: HOLD floated from the start and SAMP coupled
+   0.67 fF onto it while VIN settled, so HOLD began 6.7 mV high. The bench now
+   parks HOLD at VREF through a switch until 50 ns before the trip and takes
+   the error from the level where HOLD was left. The layout then gave 2.7 to
+   3.2 mV, because the rising and falling drive nets coupled unequally onto
+   SAMP (0.80 against 0.71 fF), and each femtofarad of imbalance is about
+   15 mV at the input. With SAMP between VIN and HOLD and the switch gates
+   contacted on the side away from SAMP, the bench gives +0.13, +0.35 and
+   -0.16 mV (typical, slow, fast).
+
+6.2 Buried layer notches at the well taps
+   The first wells failed NBL.a at the end taps, where the nBuLay that the
+   DRC deck grows 1 um inside every NWell met the ntap1's own nBuLay in
+   notches under 1 um. Every well now reaches 1.74 um past its end taps, so
+   the edges line up.
+
+6.3 Overlapping vias
+   Where a PMOS and an NMOS drain 50 nm apart landed on one track, their vias
+   merged into one 0.24 um wide (V1.a). A stub that lands within 0.5 um of a
+   via of its own net is now joined to it in Metal1.
+
+6.4 VBIAS shorted to VSS in the bias block
+   The Metal5 strap from the bottom plate of XCT ran under XCB, whose bottom
+   plate is VSS, and extraction stopped on the short. The VBIAS devices now
+   sit under XCT, and the top plate of XCB reaches the VBIAS track from its
+   own left edge.
+
+6.5 Sense-node wiring in the predictor
+   The first predictor layout put 27.5 fF of wiring on SENSE, and the
+   predictor bench settled in 655 ns against 545 ns on the schematic
+   (typical, 0.5 V/us). The diode and its copies are now one array of 1 um
+   fingers under one gate bar, with a shorted dummy finger at each end, and
+   SENSE has an empty track on either side. SENSE then carries 17.4 fF, and
+   the bench settles in 569, 597 and 568 ns against 545, 572 and 544 ns.
+
+6.6 Comparator OUT and STAGE wiring
+   With XCQ beside the inverter chain, OUT ran about 60 um and the comparator
+   bench gave 665 ns of delay at 100 nA (typical) against 367 ns on the
+   schematic. XCQ now sits beside the input pair, and the tracks are ordered
+   so that OUT runs between static nets and STAGE and EDGE do not lie next to
+   their own inverses (466, 509 and 426 ns over the corners). This is still
+   27% slower than the schematic, because OUT carries 11.8 fF and STAGE
+   15.3 fF against estimates of 2 fF each. In the macro the loop raises the
+   settled tail to compensate (settle bench, typical, 0.5 V/us: 0.554 uA of
+   supply with the four blocks extracted against 0.437 uA on the schematic).
+
+6.7 Macro with the drawn blocks
+   Settle bench, typical, 0.5 V/us, earlier pump: all blocks on the schematic
+   gave +0.87 mV of trip error and a 1.43 mV PBIAS step, the four drawn
+   blocks extracted +0.36 mV and 5.65 mV. With one block at a time back on
+   its schematic the error was +2.37 mV (sampler), -1.52 mV (comparator),
+   +0.39 mV (bias) and +0.15 mV (predictor). The extracted sampler moves the
+   trip error by about -2 mV although its own bench moves by only 0.08 mV.
+   In an earlier run the sampler's extracted devices without their wiring
+   already gave most of that shift, which points at the kit's post-layout
+   device parameters rather than the wiring. Neither this shift nor the
+   larger PBIAS step is explained yet.
+

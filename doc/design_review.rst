@@ -149,3 +149,88 @@ the part that is not built yet.
        discards it.
      - own row wakeup_release_high (wakeup bench, high = 1, 0.2 V/us, 70 C,
        every corner)
+
+3. Review of the first whole circuit
+------------------------------------
+
+The first whole circuit (six blocks as transistors, schematic) was reviewed
+against the specification, the waveforms of the settle bench at the three
+corners and runs in the converter's own timing: 200 kHz with equal dwells
+(heavy load) and VIN low for only 0.5 us before each ramp and high 40 us after
+it (light load). The findings below each name the bench, row or run of this
+project that covers them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - out2 was trimmed to balance at HOLD = VREF, while each pump phase
+       settles HOLD at the null of out1. With 2 mV in series with the out1
+       pair, the null moved +1.4 mV with TRIP high for 4 us and +24 mV with
+       TRIP high for 40 us (typical).
+     - blocks light load
+     - out2 drives PUMP only for a fixed window of 1.3 to 1.8 us after TRIP
+       rises, and HOLD is parked at VREF for the rest of the cycle while out2
+       trims, so its share of the out1 offset no longer grows with the
+       TRIP-high time (design notes, section 3.10).
+     - offset bench, rows untrimmed_offset (4.5 us) and
+       untrimmed_offset_long (40 us), 50 samples each; rows
+       timing_light_error and timing_light_mismatch
+   * - 18
+     - The first-stage load swung its drain by 2 V and kicked PBIAS by -10
+       and +9 mV at every trip and reset, and NBIAS by 3 mV through its leg.
+     - risks trip error
+     - One narrow 1/1.2 um load device in place of five 2/8 um units, a
+       tenth of the overlap charge.
+     - settle bench figures pbias_step_mv and nbias_step_mv; trip_error
+       rows
+   * - 19
+     - The loop converged by only 0.982 a cycle at the fast corner and
+       0.2 V/us, so the settled window was still moving.
+     - risks trip error and the stretch row
+     - See the design notes, section 7, for the attempts and their figures.
+     - row settle_drift at every corner and slope; row timing_light_drift
+   * - 20
+     - The first inverter drew 171 nA on average at each slow reset, and the
+       first stage had no hysteresis.
+     - risks the supply margin
+     - Positive feedback in the first stage (XM6, about 40 mV of hysteresis)
+       and a weak first inverter; the reset path of finding 24 makes the
+       reset edge as fast as the fall.
+     - supply_current row; a settle run with seeded noise on VIN, recorded
+       in the design notes, section 1.7
+   * - 21
+     - out2's PMOS half had 0.14 V of source-drain voltage at the fast
+       corner during the pump phase.
+     - minor
+     - More headroom for the out2 PMOS half.
+     - pump_block bench, out2 compliance figures at every corner
+   * - 22
+     - The comparator's ceiling was taken at VPRED = VREF only, not at the
+       0.485 V where the slow corner runs at 1 V/us.
+     - minor
+     - The comparator bench takes the ceiling at both operating points.
+     - row comparator_ceiling (the worse of the two) at every corner
+   * - 23
+     - At 200 kHz the pump walked the loop off its null: -151.5 mV in the
+       window at typical, 0.5 V/us, and at rest at -198 mV after 240 cycles.
+     - blocks heavy load
+     - See the design notes, section 3.9, for the cause. The charge moved per
+       cycle no longer depends on the TRIP-low or TRIP-high time.
+     - rows timing_heavy_error, timing_heavy_function and timing_heavy_drift
+       at every corner; rows trim_settling and trim_overshoot
+   * - 24
+     - With VIN low for only 0.5 us before each ramp the comparator did not
+       reset: the errors grew to -324 mV and from cycle 9 ZC stayed high.
+     - blocks light load
+     - The predictor's falling-edge clamp draws its current through a new
+       net, RESET, which the comparator mirrors onto its OTA mirror diode
+       and onto the first stage, so the reset takes about 90 ns at any tail.
+     - rows timing_light_error, timing_light_function and
+       timing_light_mismatch at every corner; comparator bench reset_ns

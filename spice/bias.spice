@@ -21,7 +21,7 @@ XRN    NLEG  NBIAS VSS rhigh w=0.5u l=30u             $ same filter on the NBIAS
 * through power-down.
 XT1    TSRC  VBIAS VDD   VDD sg13_hv_pmos w=4u l=2u    $ weak inversion from 12 nA to about 1 uA
 XT2    TAIL  PD    TSRC  VDD sg13_hv_pmos w=2u l=0.4u  $ series power-down switch
-XF1    FSRC  PBIAS VDD   VDD sg13_hv_pmos w=1.2u l=8u  $ 12 nA floor, trips from VBIAS at VDD
+XF1    FSRC  PBIAS VDD   VDD sg13_hv_pmos w=2.4u l=8u  $ 24 nA floor, trips early enough to pump from VBIAS at VDD
 XF2    TAIL  PD    FSRC  VDD sg13_hv_pmos w=1u l=0.4u  $ series power-down switch
 
 * ------------------------------------------------------------------------------
@@ -48,12 +48,5 @@ XK6    SENSE SENSE VSS   VSS sg13_hv_nmos w=1u l=1u    $ takes the excess only
 XK7    LIFT  SENSE VSS   VSS sg13_hv_nmos w=1u l=1u    $ excess copy
 XK8    LIFT  LIFT  VDD   VDD sg13_hv_pmos w=1u l=1u
 XK9    VBIAS LIFT  VDD   VDD sg13_hv_pmos w=1u l=1u    $ lifts VBIAS by the excess
-
-* ------------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------------
-CwPBIAS PBIAS VSS 10f
-CwNBIAS NBIAS VSS 5f
-CwTAIL  TAIL  VSS 3f
 
 .ends bias

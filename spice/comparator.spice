@@ -2,7 +2,7 @@
 * comparator.spice  PMOS-input OTA, low-threshold stage and chain
 * ==============================================================================
 
-.subckt comparator VIN VPRED TAIL PBIAS ZC ZCN TRIP PD VDD VSS
+.subckt comparator VIN VPRED TAIL PBIAS RESET ZC ZCN TRIP PD VDD VSS
 
 * ------------------------------------------------------------------------------
 * Input pair and mirror
@@ -19,17 +19,33 @@ XM4    OUT   DIODE VSS   VSS sg13_hv_nmos w=1u l=2u    $ matched to XM3
 XCQ    OUT   VSS   cap_cmim w=4.8u l=4.8u              $ 35 fF
 
 * ------------------------------------------------------------------------------
+* Reset on the falling edge of VIN
+* ------------------------------------------------------------------------------
+* RESET carries the predictor clamp current, about Cpred dVIN/dt on the fall
+* (3 uA for 100 ns), which fades once VIN is low and stops when it rises. Half
+* of it is added to the mirror diode, so XM4 empties OUT within the fall
+* whatever the tail, and half lifts STAGE, so the reset edge is as fast as the
+* fall. Each copy has its own power-down switch, because with a shared one the
+* held STAGE leaks through XRB and XRA into the mirror (1.35 nA at fast, 70 C).
+XRD    RESET RESET VDD   VDD sg13_hv_pmos w=2u l=1u    $ clamp current diode
+XSA    RSA   PD    VDD   VDD sg13_hv_pmos w=1u l=0.4u  $ copy off in power-down
+XRA    DIODE RESET RSA   VDD sg13_hv_pmos w=1u l=1u    $ half copy, 1.5 uA onto OUT
+XSB    RSB   PD    VDD   VDD sg13_hv_pmos w=1u l=0.4u  $ copy off in power-down
+XRB    STAGE RESET RSB   VDD sg13_hv_pmos w=1u l=1u    $ half copy, 1.5 uA onto STAGE
+
+* ------------------------------------------------------------------------------
 * First stage
 * ------------------------------------------------------------------------------
 * Switches near one NMOS threshold (0.58 V at typical) because OUT cannot rise
 * above about VIN + VSG - 2nVT while the pair is balanced.
-XM5    STAGE OUT   VSS   VSS sg13_hv_nmos w=1u l=1u    $ threshold 0.53 to 0.62 V at 100 nA
-XL1    LOAD  PBIAS VDD   VDD sg13_hv_pmos w=2u l=8u    $ five 20 nA units, 100 nA load
-XL2    LOAD  PBIAS VDD   VDD sg13_hv_pmos w=2u l=8u
-XL3    LOAD  PBIAS VDD   VDD sg13_hv_pmos w=2u l=8u
-XL4    LOAD  PBIAS VDD   VDD sg13_hv_pmos w=2u l=8u
-XL5    LOAD  PBIAS VDD   VDD sg13_hv_pmos w=2u l=8u
+XM5    STAGE OUT   VSS   VSS sg13_hv_nmos w=1u l=1u    $ threshold 0.49 to 0.65 V at 100 nA
+XL     LOAD  PBIAS VDD   VDD sg13_hv_pmos w=1u l=1.2u  $ 100 nA, narrow for little Cgd on PBIAS
 XS1    STAGE PD    LOAD  VDD sg13_hv_pmos w=1u l=0.5u  $ load cut in power-down
+
+* Positive feedback. Once STAGE is low, XM6 joins XM5, so the stage holds until
+* OUT falls about 40 mV below the trip point and both edges regenerate.
+XM6    STAGE OUT   HSRC  VSS sg13_hv_nmos w=2u l=1u    $ twice XM5, hysteresis near nVT ln3
+XM7    HSRC  EDGE  VSS   VSS sg13_hv_nmos w=0.5u l=0.45u
 
 * ------------------------------------------------------------------------------
 * Power-down
@@ -42,9 +58,7 @@ XPI2   PDN   PD    VSS   VSS sg13_hv_nmos w=0.5u l=0.45u
 * ------------------------------------------------------------------------------
 * Inverter chain
 * ------------------------------------------------------------------------------
-* The first inverter sees a slow edge from the 100 nA load, so it is long and
-* narrow to keep its crowbar current short and small.
-XA1    EDGE  STAGE VDD   VDD sg13_hv_pmos w=0.5u l=1u  $ slow input, limits crowbar
+XA1    EDGE  STAGE VDD   VDD sg13_hv_pmos w=0.5u l=4u  $ weak, limits crowbar at the trip
 XA2    EDGE  STAGE VSS   VSS sg13_hv_nmos w=0.5u l=1u
 XB1    ZCN   EDGE  VDD   VDD sg13_hv_pmos w=1u l=0.4u
 XB2    ZCN   EDGE  VSS   VSS sg13_hv_nmos w=0.5u l=0.45u
@@ -52,13 +66,5 @@ XC1    ZC    ZCN   VDD   VDD sg13_hv_pmos w=4u l=0.4u  $ drives the gate-driver 
 XC2    ZC    ZCN   VSS   VSS sg13_hv_nmos w=2u l=0.45u
 XD1    TRIP  ZCN   VDD   VDD sg13_hv_pmos w=2u l=0.4u  $ sampler phase tap, matched to ZC
 XD2    TRIP  ZCN   VSS   VSS sg13_hv_nmos w=1u l=0.45u
-
-* ------------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------------
-CwOUT   OUT   VSS 2f
-CwSTAGE STAGE VSS 2f
-CwZCN   ZCN   VSS 3f
-CwTRIP  TRIP  VSS 5f
 
 .ends comparator

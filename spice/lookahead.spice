@@ -6,11 +6,11 @@
 
 .subckt lookahead VIN VREF IBIAS PD_L ZC ZC_L VDD VDDL VSS
 
-Xpredictor  VIN  VREF  VPRED PBIAS PD   VDD  VSS                  predictor
-Xcomparator VIN  VPRED TAIL  PBIAS ZC   ZCN  TRIP PD   VDD  VSS   comparator
-Xbias       IBIAS PBIAS NBIAS TAIL VBIAS PD  VDD  VSS             bias
-Xsampler    VIN  HOLD  TRIP  VDD   VSS                            sampler
-Xpump       VREF HOLD  PUMP  NBIAS TRIP PD   VDD  VSS             pump
-Xpowerdown  PD_L PD    PDB   PUMP  VBIAS ZCN ZC_L VDD VDDL VSS    powerdown
+Xpredictor  VIN    VREF   VPRED  PBIAS  RESET  PD     VDD    VSS                         predictor
+Xcomparator VIN    VPRED  TAIL   PBIAS  RESET  ZC     ZCN    TRIP   PD     VDD    VSS    comparator
+Xbias       IBIAS  PBIAS  NBIAS  TAIL   VBIAS  PD     VDD    VSS                         bias
+Xsampler    VIN    HOLD   TRIP   VDD    VSS                                              sampler
+Xpump       VREF   HOLD   PUMP   NBIAS  TRIP   PD     VDD    VSS                         pump
+Xpowerdown  PD_L   PD     PDB    PUMP   VBIAS  ZCN    ZC_L   VDD    VDDL   VSS           powerdown
 
 .ends lookahead

@@ -1,0 +1,131 @@
+# ==============================================================================
+# bias.py  layout of the bias block
+# ==============================================================================
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from draw import Block  # noqa: E402
+
+block = Block("bias")
+
+# ------------------------------------------------------------------------------
+# Rows and tracks
+# ------------------------------------------------------------------------------
+VSS_Y  = 0.0
+NMOS_Y = 1.5
+PMOS_Y = 12.4
+VDD_Y  = 17.5
+GAP    = 1.2
+
+# PMOS nets on top, NMOS nets at the bottom, shared nets between them
+nets = ["TSRC", "FSRC", "KSRC", "PD", "TAIL", "VBIAS",
+        "PBIAS", "IBIAS", "NLEG", "SENSE", "LIFT", "NBIAS"]
+for index, net in enumerate(nets):
+    block.track(net, 11.3 - 0.6 * index)
+
+# ------------------------------------------------------------------------------
+# Devices
+# ------------------------------------------------------------------------------
+# name, w, l, left strip, right strip, gate
+pmos = [
+    ("XK9", 1.0, 1.0, "VDD",  "VBIAS", "LIFT"),
+    ("XK8", 1.0, 1.0, "VDD",  "LIFT",  "LIFT"),
+    ("XK2", 0.5, 0.4, "SENSE", "KSRC", "PD"),
+    ("XK1", 0.5, 8.0, "KSRC", "VDD",   "VBIAS"),
+    ("XT1", 4.0, 2.0, "VDD",  "TSRC",  "VBIAS"),
+    ("XT2", 2.0, 0.4, "TSRC", "TAIL",  "PD"),
+    ("XF2", 1.0, 0.4, "TAIL", "FSRC",  "PD"),
+    ("XF1", 2.4, 8.0, "FSRC", "VDD",   "PBIAS"),
+    ("XR1", 2.0, 8.0, "VDD",  "IBIAS", "PBIAS"),
+    ("XR2", 1.0, 8.0, "VDD",  "NLEG",  "PBIAS"),
+]
+
+# The NBIAS diode sits between its three copies.
+nmos = [
+    ("XK3", 2.0, 10.0, "VSS", "SENSE", "NBIAS"),
+    ("XK4", 2.0, 10.0, "VSS", "SENSE", "NBIAS"),
+    ("XR3", 2.0, 10.0, "VSS", "NLEG",  "NLEG"),
+    ("XK5", 2.0, 10.0, "VSS", "SENSE", "NBIAS"),
+    ("XK6", 1.0, 1.0,  "VSS", "SENSE", "SENSE"),
+    ("XK7", 1.0, 1.0,  "VSS", "LIFT",  "SENSE"),
+]
+
+def row(devices, kind, y, side, rail, rail_y):
+    x = 0.0
+    placed = {}
+    for name, w, l, left, right, gate in devices:
+        mos = block.mos(name, kind, w, l, x, y)
+        for index, net in enumerate([left, right]):
+            block.strip(mos, index, net, rail_y if net == rail else None)
+        contact = block.gate(mos, gate, side)
+        placed[name] = mos
+        x = contact.x + 0.15 + GAP
+    return placed, x
+
+pmos_placed, pmos_end = row(pmos, "pmosHV", PMOS_Y, "below", "VDD", VDD_Y)
+nmos_placed, nmos_end = row(nmos, "nmosHV", NMOS_Y, "above", "VSS", VSS_Y)
+right = max(pmos_end, nmos_end)
+
+# ------------------------------------------------------------------------------
+# Filter resistors
+# ------------------------------------------------------------------------------
+# Both stand beside the rows, and the upper contact returns along the body.
+for offset, (low, high) in enumerate([("IBIAS", "PBIAS"), ("NBIAS", "NLEG")]):
+    x = right + 2.0 + 3.0 * offset
+    y0 = block.tracks["NBIAS"][0] - 0.6
+    bottom, top = block.resistor(0.5, 30.0, x, y0, upright=True)
+    block.rect("Metal1", bottom.left, bottom.bottom, bottom.right, bottom.top, low)
+    block.drop(low, x, bottom.top)
+    block.rect("Metal1", top.left, top.bottom, x + 1.2, top.top, high)
+    block.drop(high, x + 1.05, top.bottom)
+
+# ------------------------------------------------------------------------------
+# Compensation capacitors
+# ------------------------------------------------------------------------------
+# Both sit above the PMOS row. XCT's bottom plate and XCB's top plate reach the
+# VBIAS track straight down, XCT's top plate lands on the VDD rail and XCB's
+# bottom plate on the VSS rail.
+vbias_y = block.tracks["VBIAS"][0]
+cap_y = VDD_Y + 3.0
+xt1 = pmos_placed["XT1"]
+
+top_x = 1.0
+top_mim = block.cmim(28.8, 28.8, top_x, cap_y)
+block.top_plate("VDD", top_mim, top_mim.center().x, VDD_Y)
+strap = pmos_placed["XK1"].box.left + 2.0
+block.rect("Metal5", strap - 0.5, vbias_y - 0.5, strap + 0.5, cap_y)
+block.bottom_plate("VBIAS", strap, vbias_y)
+
+bottom_x = top_x + 28.8 + 3.0
+bottom_mim = block.cmim(18.9, 18.9, bottom_x, cap_y)
+block.top_plate("VBIAS", bottom_mim, bottom_x + 1.5, vbias_y)
+sink = bottom_x + 18.9 - 1.0
+block.rect("Metal5", sink - 0.5, VSS_Y, sink + 0.5, cap_y)
+block.bottom_plate("VSS", sink, VSS_Y)
+
+# ------------------------------------------------------------------------------
+# Rails, wells and taps
+# ------------------------------------------------------------------------------
+block.rail("VSS", VSS_Y, -1.0, max(right, sink + 0.5))
+block.rail("VDD", VDD_Y, -1.0, pmos_end)
+taps = [-0.6] + [mos.box.right + 0.8 for mos in pmos_placed.values()]
+for x in taps:
+    block.tap("ntap1", x, VDD_Y)
+for mos in nmos_placed.values():
+    block.tap("ptap1", mos.box.right + 0.8, VSS_Y)
+block.tap("ptap1", -0.6, VSS_Y)
+block.well(-0.6, PMOS_Y - 0.9, max(taps), VDD_Y)
+block.rect("ThickGateOx", -2.4, VSS_Y - 0.9, max(taps) + 1.8, VDD_Y + 1.8)
+
+# ------------------------------------------------------------------------------
+# Ports
+# ------------------------------------------------------------------------------
+for net in ["IBIAS", "PBIAS", "NBIAS", "TAIL", "VBIAS", "PD"]:
+    y, x1, x2 = block.tracks[net]
+    block.label(net, x1, y)
+block.label("VDD", -0.5, VDD_Y, "Metal1")
+block.label("VSS", -0.5, VSS_Y, "Metal1")
+
+block.write(out)  # noqa: F821

@@ -14,18 +14,26 @@ predictor advance.
 
 ```
  VIN ──┬────────────────────────────► comparator(+) ─► stage ─► chain ─► ZC
-       │                                  ▲(-)  ▲ TAIL             │  └─► ZCN ─► powerdown ─► ZC_L
-       └─► predictor ── VPRED ────────────┘     │                  │ TRIP
- VREF ────┘    ▲ PBIAS                    bias (tail, floor,       ▼
- IBIAS ─► bias ┴───────────────────────── Ccomp, clamp) ◄─ VBIAS ◄─ hold switch ◄─ pump out2
+       │                                  ▲(-)  ▲ TAIL  ▲ RESET     │  └─► ZCN ─► powerdown ─► ZC_L
+       └─► predictor ── VPRED ────────────┘     │       │          │ TRIP
+ VREF ────┘    ▲ PBIAS  └── clamp current ──────┼───────┘          ▼
+ IBIAS ─► bias ┴───────────────────────── bias (tail, floor, Ccomp, clamp) ◄─ VBIAS ◄─ hold switch ◄─ pump out2
                                                             sampler ─► HOLD ─► pump (follower of VREF)
  PD_L (1.2 V) ─► powerdown (level shifter) ─► PD to every block
 ```
 
 The circuit is hand-written SPICE on sg13_hv devices, cap_cmim and rhigh, one
-block a file in spice/, with the reason for each size beside the device.
-Design failures and their fixes are kept in doc/design_notes.rst, and the
-review of the plan in doc/design_review.rst.
+block a file in spice/, with the reason for each size beside the device. The
+predictor's falling-edge clamp draws its current through RESET, and the
+comparator mirrors it onto its OTA output and first stage, so the comparator
+is back to idle about 100 ns after VIN falls at any tail current. The pump
+drives VBIAS only for a fixed window of 1.3 to 1.8 us after each trip and
+trims its second output for the rest of the cycle, so the charge that it moves
+does not depend on how long VIN stays high or low. The predictor, comparator,
+bias block and sampler are drawn by the scripts in layout/ (doc/layout.png),
+and every macro bench simulates their extracted netlists. Design failures and
+their fixes are kept in doc/design_notes.rst, and the review of the plan in
+doc/design_review.rst.
 
 ## 2. Pins
 
