@@ -200,35 +200,37 @@ name the run that made them. All runs so far are on the schematic.
    and pump_block corrects its leakage figures for it.
 
 3.9 Runaway at 200 kHz
-   Each steering edge of out2 drew about 3 fC from the cascode bias lines VCN
-   and VCP, which legs of 1.8 nA restore. At 200 kHz (pump and sampler in a
-   scratch deck, typical, TRIP high 2.2 us and low 2.8 us) VCN fell 0.47 V
-   and VCP rose 0.27 V in 11 cycles, out2 lost compliance, and the null sat at
-   -77 mV and still moved. At 100 kHz the same deck gave -1.09 mV. Smaller
-   switched cascodes and 3.6 nA legs now hold both lines within 60 mV.
+   Each steering edge of out2 draws about 3 fC from the cascode bias lines
+   VCN and VCP, which legs of 1.8 nA restore. At 200 kHz (pump and sampler in
+   a scratch deck, typical, TRIP high 2.2 us and low 2.8 us) VCN fell 0.47 V
+   and VCP rose 0.27 V in 11 cycles, out2 lost compliance, and the null sat
+   at -77 mV and still moved. At 100 kHz the same deck gave -1.09 mV. This is
+   the cause of the 200 kHz runaway of the macro (timing bench, heavy load,
+   typical, 0.5 V/us: -198.3 mV, schematic). It is not fixed in this version,
+   see 3.10.
 
-3.10 Charge per cycle against TRIP-high time
-   out2 now drives PUMP only for a fixed window after TRIP rises (1.59 us at
-   typical, 1.84 us slow, 1.32 us fast, from a ramp capacitor discharged by
-   half an NBIAS unit), and HOLD is parked at VREF for the rest of the cycle
-   while out2 trims. HOLD settles through out1 with a time constant of 1 to
-   2.5 us, longer than the shortest TRIP-low time, so out2 could not be
-   trimmed at the null of out1 as planned. It carries its share of the out1
-   offset for the fixed window only. The offset bench gives the same null
-   with TRIP high for 4.5 and 40 us (3-sigma 4.9 mV over 50 samples at
-   typical), and the pump timing bench moves the null by 0.5 mV (typical) to
-   1.4 mV (slow) between 200 kHz, 100 kHz and light load (schematic).
-
-3.11 Window edge and the simulator
-   A latched or self-reinforcing window edge stopped ngspice at the fast
-   corner ("timestep too small") or lost the operating point of the macro at
-   the slow corner, and 1 or 2 um steering switches lost the latter too. The
-   timer has no latch, which costs about 70 nA of short-circuit current while
-   its edge creeps through the timer's inverter and gates. The pump and
-   sampler cell draws 124 nA at typical and 168 nA at the fast corner
-   (pump_block), above the 40 nA budget, while the macro stays well within
-   the 1.5 uA limit.
-
+3.10 Windowed pump, not landed
+   A pump was built in which out2 drives PUMP only for a fixed window after
+   TRIP rises (1.59 us at typical, 1.84 us slow, 1.32 us fast, from a ramp
+   capacitor discharged by half an NBIAS unit), HOLD is parked at VREF for
+   the rest of the cycle while out2 trims, and the switched cascodes are
+   smaller with 3.6 nA bias legs. HOLD settles through out1 with a time
+   constant of 1 to 2.5 us, longer than the shortest TRIP-low time, so out2
+   was trimmed at VREF and carries its share of the out1 offset for the
+   window only. On the schematic it met the heavy-load case where it was run
+   (timing bench at typical and fast at 0.5 and 1 V/us, and at the slow
+   corner at 0.5 V/us: -2.16 to +3.99 mV, no bad cycle),
+   gave the same null with TRIP high for 4.5 and 40 us (offset bench, 3-sigma
+   4.9 mV over 50 samples at typical), and kept the pump stable (phase margin
+   72.9 to 73.6 deg). It was not landed for two reasons. With the 24 nA floor
+   of 1.5 and the drawn blocks extracted, the startup bench from VBIAS at VDD
+   stopped with "timestep too small" at typical (556.8 us) and at the slow
+   corner (97.0 us), and with a 10 ns step it did not finish in 20 minutes.
+   With the 12 nA floor it ran, but start-up from VDD missed its row
+   (+502 mV at typical), because the window limits the correction to about
+   5 mV a cycle. The pump also drew 124 nA at typical, against a 40 nA
+   budget, most of it while the latch-free window edge crept through its
+   gates. A latched window edge had stopped ngspice at the fast corner.
 4. Predictor
 ------------
 
@@ -340,4 +342,30 @@ the drawn blocks extracted.
    already gave most of that shift, which points at the kit's post-layout
    device parameters rather than the wiring. Neither this shift nor the
    larger PBIAS step is explained yet.
+
+7. Loop convergence at the fast corner
+--------------------------------------
+
+At the fast corner and 0.2 V/us the loop converges by only about 0.98 a cycle,
+because S_crit is near 4 V/us there while the linear-range OTA halves the gain
+at low slopes (architecture, section 4). The settled window of the settle
+bench is therefore still moving. The figures so far are these:
+
+1. First whole circuit, schematic: -5.72 mV over cycles 111 to 120 with a
+   drift of +0.48 mV between the last two windows.
+2. Comparator reset and one-device first-stage load, schematic, earlier
+   floor of 12 nA: -3.33 mV with a drift of +0.40 mV (settle bench), and a
+   drift of +1.12 mV at light load (timing bench, 40 cycles).
+3. This version, with the 24 nA floor and the four drawn blocks extracted:
+   -1.98 mV with a drift of +0.175 mV (settle bench, fast, 0.2 V/us,
+   sign-off run in a fresh clone of this version). The extracted comparator
+   is slower, so the settled tail is higher and the floor takes a smaller
+   share of it. The settle_drift row (0.3 mV) is met there.
+
+No change that raises the loop gain where it is lowest has been tried yet.
+A tau that moves less over corners and temperature would do it, but rhigh
+alone sets the spread of R (its tolerance and -2300 ppm/K), and the
+specification fixes the gain-five mirror onto an rhigh resistor. At light
+load the window of the timing bench holds only 40 cycles, so the drift of
+that case (row timing_light_drift) still shows the slow loop.
 

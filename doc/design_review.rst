@@ -175,13 +175,10 @@ project that covers them.
        pair, the null moved +1.4 mV with TRIP high for 4 us and +24 mV with
        TRIP high for 40 us (typical).
      - blocks light load
-     - out2 drives PUMP only for a fixed window of 1.3 to 1.8 us after TRIP
-       rises, and HOLD is parked at VREF for the rest of the cycle while out2
-       trims, so its share of the out1 offset no longer grows with the
-       TRIP-high time (design notes, section 3.10).
-     - offset bench, rows untrimmed_offset (4.5 us) and
-       untrimmed_offset_long (40 us), 50 samples each; rows
-       timing_light_error and timing_light_mismatch
+     - Not fixed in this version. A windowed pump that trims out2 at VREF
+       met the case on the schematic but stopped ngspice in the start-up
+       bench (design notes, section 3.10); pending item pump-timing.
+     - rows timing_light_error and timing_light_mismatch (pending)
    * - 18
      - The first-stage load swung its drain by 2 V and kicked PBIAS by -10
        and +9 mV at every trip and reset, and NBIAS by 3 mV through its leg.
@@ -194,7 +191,8 @@ project that covers them.
      - The loop converged by only 0.982 a cycle at the fast corner and
        0.2 V/us, so the settled window was still moving.
      - risks trip error and the stretch row
-     - See the design notes, section 7, for the attempts and their figures.
+     - Not fixed in this version; the figures so far are in the design
+       notes, section 7.
      - row settle_drift at every corner and slope; row timing_light_drift
    * - 20
      - The first inverter drew 171 nA on average at each slow reset, and the
@@ -209,8 +207,8 @@ project that covers them.
      - out2's PMOS half had 0.14 V of source-drain voltage at the fast
        corner during the pump phase.
      - minor
-     - More headroom for the out2 PMOS half.
-     - pump_block bench, out2 compliance figures at every corner
+     - Not fixed in this version (pending item out2-headroom).
+     - none yet
    * - 22
      - The comparator's ceiling was taken at VPRED = VREF only, not at the
        0.485 V where the slow corner runs at 1 V/us.
@@ -221,10 +219,11 @@ project that covers them.
      - At 200 kHz the pump walked the loop off its null: -151.5 mV in the
        window at typical, 0.5 V/us, and at rest at -198 mV after 240 cycles.
      - blocks heavy load
-     - See the design notes, section 3.9, for the cause. The charge moved per
-       cycle no longer depends on the TRIP-low or TRIP-high time.
+     - The cause is the steering charge drawn from the out2 cascode bias
+       lines (design notes, section 3.9). Not fixed in this version; pending
+       item pump-timing.
      - rows timing_heavy_error, timing_heavy_function and timing_heavy_drift
-       at every corner; rows trim_settling and trim_overshoot
+       at every corner (pending)
    * - 24
      - With VIN low for only 0.5 us before each ramp the comparator did not
        reset: the errors grew to -324 mV and from cycle 9 ZC stayed high.

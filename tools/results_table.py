@@ -12,7 +12,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 
-VIEWS = {"schematic": "schematic", "configured": "extracted", "extracted": "extracted"}
+VIEWS = {"schematic": "schematic", "configured": "extracted", "extracted": "extracted",
+         "layout": "extracted"}
 
 
 def load_rows(config):
@@ -46,9 +47,12 @@ def number(value):
     return f"{value:.4g}"
 
 
+HEADER = ["| Row | Limit | Unit | Typical | Least | Greatest | Worst at | View |",
+          "|---|---|---|---|---|---|---|---|"]
+
+
 def table(rows, values):
-    lines = ["| Row | Limit | Unit | Typical | Least | Greatest | Worst at | View |",
-             "|---|---|---|---|---|---|---|---|"]
+    lines = []
     for name, entries in values.items():
         spec = rows.get(name)
         if spec is None:
@@ -69,7 +73,7 @@ def table(rows, values):
         lines.append(f"| {name} | {limit_text(spec)} | {spec.get('unit', '')} | "
                      f"{typical_text} | {number(min(numbers))} | {number(max(numbers))} | "
                      f"{worst[0]} | {', '.join(views)} |")
-    return "\n".join(lines)
+    return lines
 
 
 def main(argv=None):
@@ -78,7 +82,7 @@ def main(argv=None):
                         help="configuration and the values.csv of its run")
     options = parser.parse_args(argv)
 
-    output = []
+    output = list(HEADER)
     for pair in options.pairs:
         config, _, path = pair.partition("=")
         rows = load_rows(config)
@@ -89,8 +93,8 @@ def main(argv=None):
                     (record["where"], float(record["value"]), record["netlist"]))
         if not values:
             raise SystemExit(f"{path} holds no values")
-        output.append(table(rows, values))
-    print("\n\n".join(output))
+        output.extend(table(rows, values))
+    print("\n".join(output))
     return 0
 
 

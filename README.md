@@ -26,10 +26,9 @@ The circuit is hand-written SPICE on sg13_hv devices, cap_cmim and rhigh, one
 block a file in spice/, with the reason for each size beside the device. The
 predictor's falling-edge clamp draws its current through RESET, and the
 comparator mirrors it onto its OTA output and first stage, so the comparator
-is back to idle about 100 ns after VIN falls at any tail current. The pump
-drives VBIAS only for a fixed window of 1.3 to 1.8 us after each trip and
-trims its second output for the rest of the cycle, so the charge that it moves
-does not depend on how long VIN stays high or low. The predictor, comparator,
+is back to idle about 100 ns after VIN falls at any tail current. The pump's
+charge per cycle still depends on how long VIN stays high or low, which the
+converter-timing rows show (section 3). The predictor, comparator,
 bias block and sampler are drawn by the scripts in layout/ (doc/layout.png),
 and every macro bench simulates their extracted netlists. Design failures and
 their fixes are kept in doc/design_notes.rst, and the review of the plan in
@@ -53,42 +52,111 @@ late trip.
 | VDDL  | supply    | 1.08 to 1.32 V | logic supply                                      |
 | VSS   | ground    |                |                                                   |
 
-## 3. Results
+## 3. Test conditions
 
-Every figure below comes from the sign-off run of this version
-(`signoff run signoff/lookahead.toml`, 12.5 minutes on 8 cores) on the
-schematic: no block is drawn yet, so nothing is extracted. Worst means the
-value furthest toward the limit over the corners and cases that the row
-names.
+The corners are given in the following table. Slow is cold for headroom and
+fast is hot for leakage.
 
-| Row | Limit | Worst | Where |
-|-----|-------|-------|-------|
-| Cycles not tripping exactly once, settled window | 0 | 0 | every run |
-| Settled trip error, 0.5 V/us, typical | ±5 mV | -2.00 mV | typical |
-| Settled trip error, 0.2 and 1 V/us | ±12 mV | -5.72 mV | fast, 0.2 V/us |
-| Stretch: settled trip error at every corner | ±5 mV | -5.72 mV (missed) | fast, 0.2 V/us |
-| Untrimmed offset, 3-sigma of 50 samples | ±10 mV | -4.07 mV | typical |
-| Error from cycle 60, VBIAS from either rail, 1 V/us | ±12 mV | 2.24 mV | slow, VDD |
-| Peak-to-peak over cycles 61 to 80 | 3 mV | 1.07 mV | slow, VDD |
-| Pump phase margin, worst switch state | 45 deg | 72.0 deg | fast |
-| First-cycle trip after 1 ms power-down, 70 C | 1 | 1 | every corner |
-| Error from cycle 16 after 1 ms power-down, 70 C | ±12 mV | -4.42 mV | fast |
-| Average supply current, typical | 1.5 uA | 0.640 uA | 0.2 V/us |
-| Power-down current, fast, 70 C | 50 nA | 47.8 nA | fast |
+| Corner  | MOS | rhigh and MIM | VDD   | VDDL   | Temperature |
+|---------|-----|---------------|-------|--------|-------------|
+| typical | tt  | typical       | 3.3 V | 1.2 V  | 27 C        |
+| slow    | ss  | wcs           | 3.0 V | 1.08 V | 0 C         |
+| fast    | ff  | bcs           | 3.6 V | 1.32 V | 70 C        |
 
-The model, the agreement with the transistors, the wake-up sequencer and its
-flow are not built yet, and no block is drawn. These items stand in
-signoff/pending.
+Every macro bench drives VIN through 1 kohm with trapezoids from 0.2 to 1.7 V
+that rise at the bench's slope and fall in 100 ns. VREF is 1.2 V through
+1 kohm, IBIAS is sunk by an NMOS mirror fed from 20 nA, and ZC drives an
+sg13_hv inverter of 2/4 um with 20 fF. The timing cases are listed in the
+following table.
 
-## 4. Building and checking
+| Case                  | Timing                                                   | Bench            |
+|-----------------------|----------------------------------------------------------|------------------|
+| 100 kHz               | 10 us period, equal high and low dwells                  | settle, startup, wakeup |
+| heavy load            | 200 kHz, equal dwells                                    | timing, light = 0 |
+| light load            | VIN low 0.5 us before each ramp, high 40 us after it     | timing, light = 1 |
 
-The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3
-with NumPy and pytest, and `signoff`, the project's sign-off command. From a
-fresh clone:
+The trip error is V(VIN) minus V(VREF) at the instant ZC crosses VDD/2
+rising, so a positive error is a late trip. A window is settled when its mean
+differs from that of the 10 cycles before by no more than the drift row
+allows.
 
-    make          # runs the settle bench at the typical corner
-    make test     # unit tests, then signoff run, whole, then the open items
+## 4. Results
 
-`make test` runs `signoff run signoff/lookahead.toml`. The last line of that
-run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
-that everything that failed stands in signoff/pending, which CI prints.
+Every figure in this section comes from the sign-off run of commit fe7280a
+in a fresh clone (`bash .ci/run`, started 02:44 UTC). The predictor,
+comparator, bias block and sampler are their extracted layouts in every bench,
+and the pump and power-down block are schematics. Typical gives the value at
+the typical corner (one per case, in the order of the row's cases), least and
+greatest span the three corners, and worst at names the case furthest toward
+the limit. The block table was written by tools/results_table.py from that
+run's values, and the macro table by the same script from the figures in the
+logs of the cases that had finished.
+
+The drawn blocks passed DRC (zero errors) and LVS, and their own rows on the
+extracted netlist are given in the following table.
+
+| Block      | Area (um2) | Wiring (fF) |
+|------------|------------|-------------|
+| predictor  | 5843.8     | 151.0       |
+| comparator | 1879.5     | 74.0        |
+| bias       | 3601.7     | 115.2       |
+| sampler    | 477.8      | 20.6        |
+
+| Row | Limit | Unit | Typical | Least | Greatest | Worst at | View |
+|---|---|---|---|---|---|---|---|
+| predictor_advance | 250 to 800 | ns | 525.1 | 325.9 | 752.2 | slow slope=0.5 | extracted |
+| comparator_threshold | ≤ 1 | V | 0.5772 | 0.484 | 0.6443 | slow | extracted |
+| bias_floor | 18 to 32 | nA | 24.46 | 24.28 | 24.75 | slow | extracted |
+| sampler_pedestal | ±0.5 | mV | 0.1259 | -0.1599 | 0.3514 | slow | extracted |
+
+The macro rows whose runs had finished when this section was written are given
+in the following table. The settled trip error stays within 2.94 mV at every
+corner and slope, so the stretch row of 5 mV is met as well.
+
+| Row | Limit | Unit | Typical | Least | Greatest | Worst at | View |
+|---|---|---|---|---|---|---|---|
+| comparator_ceiling | ≥ 0.2 | V | 0.4622 | 0.4265 | 0.4925 | fast | extracted |
+| comparator_threshold | ≤ 1 | V | 0.577 | 0.4851 | 0.6458 | slow | extracted |
+| predictor_advance | 450 to 550 | ns | 525.1 | 525.1 | 525.1 | typical slope=0.5 | extracted |
+| settle_drift | ±0.3 | mV | -0.0256 / 0.0006 / 0 | -0.0256 | 0.1754 | fast slope=0.2 | extracted |
+| startup_function | ≤ 0 | cycles | 0 / 0 | 0 | 0 | fast rail=0 | extracted |
+| wakeup_function | ≤ 0 | cycles | 0 | 0 | 0 | fast temp=70 | extracted |
+| function_typical | ≤ 0 | cycles | 0 | 0 | 0 | typical slope=0.5 | extracted |
+| function | ≤ 0 | cycles | 0 / 0 | 0 | 0 | fast slope=0.2 | extracted |
+| trip_error_typical | ±5 | mV | 0.3584 | 0.3584 | 0.3584 | typical slope=0.5 | extracted |
+| trip_error | ±12 | mV | -0.5423 / 1.6 | -1.985 | 2.933 | slow slope=1.0 | extracted |
+| trip_error_stretch | ±5 (stretch) | mV | -0.5423 / 1.6 | -1.985 | 2.933 | slow slope=1.0 | extracted |
+| startup_error | ±12 | mV | 1.75 / 1.698 | 0.89 | 3.074 | slow rail=0 | extracted |
+| stability | ≤ 3 | mV | 0.0385 / 0.0753 | 0.0385 | 0.3931 | fast rail=1 | extracted |
+| pump_stability | ≥ 45 | deg | 72.24 | 72.02 | 72.44 | fast | extracted |
+| wakeup_first_trip | ≥ 1 |  | 1 | 1 | 1 | fast temp=70 | extracted |
+| wakeup_error | ±12 | mV | 0.018 | -2.399 | 0.8827 | fast temp=70 | extracted |
+| supply_current | ≤ 1.5 | uA | 0.5926 / 0.5532 / 0.5423 | 0.5423 | 0.5926 | typical slope=0.2 | extracted |
+| powerdown_current | ≤ 50 | nA | - | 47.64 | 47.64 | fast | extracted |
+
+The rows of the converter's timing (timing_*), the mismatch rows
+(comparator_offset, untrimmed_offset), the clamp, the pump block and the
+wake-up release while VIN is high had not finished when this section was
+written, and their figures are not given here. The heavy-load and light-load
+rows are expected to miss, because the pump's charge per cycle still depends
+on the TRIP-high and TRIP-low times (design review, findings 17 and 23), and
+they stand in signoff/pending. The model, the agreement with the transistors
+and the wake-up sequencer with its flow are not built yet.
+
+## 5. Building and checking
+
+The project needs ngspice 45, KLayout with the IHP SG13G2 kit under
+`$PDK_ROOT`, Python 3 with NumPy and pytest, and `signoff`, the project's
+sign-off command. From a fresh clone:
+
+    make            # runs the settle bench at the typical corner
+    make layout     # draws the four core blocks into build/gds
+    make test       # unit tests, layout, then signoff run on every configuration
+    make crossings  # settle runs at the crossings the corners leave out (outside CI)
+
+`make test` runs `signoff run` on each configuration in signoff/: the four
+drawn blocks (predictor, comparator, bias, sampler), each with DRC, LVS and its
+own row on the extracted netlist, and then the macro (signoff/lookahead.toml).
+The last line of each run is its verdict, and only SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed stands in signoff/pending, which
+CI prints.
