@@ -21,7 +21,7 @@
 .param tstart=5u tfall=100n trise={1.5u/slope}
 .param thigh={light > 0.5 ? 40u : (5u-trise-tfall)/2}
 .param period={light > 0.5 ? trise+tfall+thigh+0.5u : 5u}
-.param cycles={light > 0.5 ? 40 : 120}
+.param cycles={light > 0.5 ? 30 : 80}
 .csparam vdd={vdd}
 .csparam period={period}
 .csparam tstart={tstart}
