@@ -355,7 +355,7 @@ bench is therefore still moving. The figures so far are these:
    drift of +0.48 mV between the last two windows.
 2. Comparator reset and one-device first-stage load, schematic, earlier
    floor of 12 nA: -3.33 mV with a drift of +0.40 mV (settle bench), and a
-   drift of +1.12 mV at light load (timing bench, 40 cycles).
+   drift of +1.12 mV at light load (timing bench, then 60 cycles).
 3. This version, with the 24 nA floor and the four drawn blocks extracted:
    -1.98 mV with a drift of +0.175 mV (settle bench, fast, 0.2 V/us,
    sign-off run in a fresh clone of this version). The extracted comparator
@@ -366,6 +366,6 @@ No change that raises the loop gain where it is lowest has been tried yet.
 A tau that moves less over corners and temperature would do it, but rhigh
 alone sets the spread of R (its tolerance and -2300 ppm/K), and the
 specification fixes the gain-five mirror onto an rhigh resistor. At light
-load the window of the timing bench holds only 40 cycles, so the drift of
+load the timing bench runs only 30 cycles, so the drift of
 that case (row timing_light_drift) still shows the slow loop.
 
