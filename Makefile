@@ -7,7 +7,7 @@ CONFIG  := signoff/lookahead.toml
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all settle crossings layout test unit signoff pending clean
+.PHONY: all settle crossings layout png test unit signoff pending clean
 
 all: settle
 
@@ -54,6 +54,10 @@ layout:
 	  fi; \
 	  mv build/gds/$$cell.new.gds build/gds/$$cell.gds; \
 	done
+
+# Picture of the four drawn blocks, committed as doc/layout.png
+png: layout
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/png.py
 
 # ------------------------------------------------------------------------------
 # Check
