@@ -360,7 +360,9 @@ bench is therefore still moving. The figures so far are these:
    -1.98 mV with a drift of +0.175 mV (settle bench, fast, 0.2 V/us,
    sign-off run in a fresh clone of this version). The extracted comparator
    is slower, so the settled tail is higher and the floor takes a smaller
-   share of it. The settle_drift row (0.3 mV) is met there.
+   share of it. The settle_drift row (0.3 mV) is met there, but the
+   80-cycle run at 0.5 V/us at the fast corner still drifts +0.72 mV
+   (-1.28 mV of error), so the row stands in signoff/pending.
 
 No change that raises the loop gain where it is lowest has been tried yet.
 A tau that moves less over corners and temperature would do it, but rhigh

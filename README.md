@@ -112,15 +112,23 @@ extracted netlist are given in the following table.
 The macro rows whose runs had finished when this section was written are given
 in the following table. The settled trip error stays within 2.94 mV at every
 corner and slope, so the stretch row of 5 mV is met as well.
+The pump block bench (pump_branch_current, pump_stability) holds the pump and
+sampler alone.
 
 | Row | Limit | Unit | Typical | Least | Greatest | Worst at | View |
 |---|---|---|---|---|---|---|---|
 | comparator_ceiling | ≥ 0.2 | V | 0.4622 | 0.4265 | 0.4925 | fast | extracted |
 | comparator_threshold | ≤ 1 | V | 0.577 | 0.4851 | 0.6458 | slow | extracted |
 | predictor_advance | 450 to 550 | ns | 525.1 | 525.1 | 525.1 | typical slope=0.5 | extracted |
-| settle_drift | ±0.3 | mV | -0.0256 / 0.0006 / 0 | -0.0256 | 0.1754 | fast slope=0.2 | extracted |
+| pump_branch_current | ≤ 5 | nA | 2.251 | 2.228 | 2.285 | fast | extracted |
+| wakeup_release_high | ±12 | mV | -3.107 | -3.107 | -0.5298 | typical high=1 slope=0.2 temp=70 | extracted |
+| settle_drift | ±0.3 | mV | -0.0256 / 0.0006 / 0 | -0.0256 | 0.7222 | fast slope=0.5 | extracted |
 | startup_function | ≤ 0 | cycles | 0 / 0 | 0 | 0 | fast rail=0 | extracted |
 | wakeup_function | ≤ 0 | cycles | 0 | 0 | 0 | fast temp=70 | extracted |
+| clamp_overshoot | ≤ 10 | mV | 0 | 0 | 0 | fast | extracted |
+| timing_heavy_error | ±12 | mV | -184.8 / -386.3 | -386.3 | -184.8 | typical light=0 slope=1.0 | extracted |
+| timing_heavy_function | ≤ 0 | cycles | 0 / 0 | 0 | 0 | typical light=0 slope=0.5 | extracted |
+| timing_heavy_drift | ±0.3 | mV | -4.053 / 0.0256 | -4.053 | 0.0256 | typical light=0 slope=0.5 | extracted |
 | function_typical | ≤ 0 | cycles | 0 | 0 | 0 | typical slope=0.5 | extracted |
 | function | ≤ 0 | cycles | 0 / 0 | 0 | 0 | fast slope=0.2 | extracted |
 | trip_error_typical | ±5 | mV | 0.3584 | 0.3584 | 0.3584 | typical slope=0.5 | extracted |
@@ -134,14 +142,15 @@ corner and slope, so the stretch row of 5 mV is met as well.
 | supply_current | ≤ 1.5 | uA | 0.5926 / 0.5532 / 0.5423 | 0.5423 | 0.5926 | typical slope=0.2 | extracted |
 | powerdown_current | ≤ 50 | nA | - | 47.64 | 47.64 | fast | extracted |
 
-The rows of the converter's timing (timing_*), the mismatch rows
-(comparator_offset, untrimmed_offset), the clamp, the pump block and the
-wake-up release while VIN is high had not finished when this section was
-written, and their figures are not given here. The heavy-load and light-load
-rows are expected to miss, because the pump's charge per cycle still depends
-on the TRIP-high and TRIP-low times (design review, findings 17 and 23), and
-they stand in signoff/pending. The model, the agreement with the transistors
-and the wake-up sequencer with its flow are not built yet.
+The heavy-load rows miss by far (-184.8 mV at 0.5 V/us and -386.3 mV at
+1 V/us, typical), because the pump's charge per cycle still depends on the
+TRIP-high and TRIP-low times (design review, findings 17 and 23). The
+settle_drift row misses at the fast corner and 0.5 V/us (+0.72 mV, finding 19).
+Both stand in signoff/pending. The light-load rows, the heavy-load rows at the
+slow and fast corners and the mismatch rows (comparator_offset,
+untrimmed_offset, timing_light_mismatch) had not finished when this section was
+written, and their figures are not given here. The model, the agreement with
+the transistors and the wake-up sequencer with its flow are not built yet.
 
 ## 5. Building and checking
 
