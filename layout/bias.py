@@ -52,20 +52,8 @@ nmos = [
     ("XK7", 1.0, 1.0,  "VSS", "LIFT",  "SENSE"),
 ]
 
-def row(devices, kind, y, side, rail, rail_y):
-    x = 0.0
-    placed = {}
-    for name, w, l, left, right, gate in devices:
-        mos = block.mos(name, kind, w, l, x, y)
-        for index, net in enumerate([left, right]):
-            block.strip(mos, index, net, rail_y if net == rail else None)
-        contact = block.gate(mos, gate, side)
-        placed[name] = mos
-        x = contact.x + 0.15 + GAP
-    return placed, x
-
-pmos_placed, pmos_end = row(pmos, "pmosHV", PMOS_Y, "below", "VDD", VDD_Y)
-nmos_placed, nmos_end = row(nmos, "nmosHV", NMOS_Y, "above", "VSS", VSS_Y)
+pmos_placed, pmos_end = block.row(pmos, "pmosHV", 0.0, PMOS_Y, "below", "VDD", VDD_Y, GAP)
+nmos_placed, nmos_end = block.row(nmos, "nmosHV", 0.0, NMOS_Y, "above", "VSS", VSS_Y, GAP)
 right = max(pmos_end, nmos_end)
 
 # ------------------------------------------------------------------------------

@@ -31,21 +31,6 @@ top_track = first + 0.6 * (len(nets) - 1)
 PMOS_Y = top_track + 1.1 + 0.6
 VDD_Y  = PMOS_Y + 4.0 + 1.1
 
-
-def place(devices, kind, x, y, side, rail, rail_y):
-    """Place single-finger devices left to right. A device's x may be given
-    to line it up under or over another."""
-    placed = {}
-    for name, w, l, left, right, gate, at in devices:
-        x = at if at is not None else x
-        mos = block.mos(name, kind, w, l, x, y)
-        for index, net in enumerate([left, right]):
-            block.strip(mos, index, net, rail_y if net == rail else None)
-        contact = block.gate(mos, gate, side)
-        placed[name] = mos
-        x = contact.x + 0.15 + GAP
-    return placed, x
-
 # ------------------------------------------------------------------------------
 # Input pair
 # ------------------------------------------------------------------------------
@@ -101,8 +86,8 @@ nmos_devices = [
     ("XM7",  0.5, 0.45, "VSS",   "HSRC",  "EDGE",  None),
     ("XS2",  0.5, 0.45, "VSS",   "OUT",   "PD",    None),
 ]
-pmos_placed, pmos_x = place(pmos_devices, "pmosHV", 0, PMOS_Y, "below", "VDD", VDD_Y)
-nmos_placed, nmos_x = place(nmos_devices, "nmosHV", 0, NMOS_Y, "above", "VSS", VSS_Y)
+pmos_placed, pmos_x = block.row(pmos_devices, "pmosHV", 0, PMOS_Y, "below", "VDD", VDD_Y, GAP)
+nmos_placed, nmos_x = block.row(nmos_devices, "nmosHV", 0, NMOS_Y, "above", "VSS", VSS_Y, GAP)
 
 # Chain columns, PMOS over NMOS: gate, output, PMOS w, l, NMOS w, l
 columns = [

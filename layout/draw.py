@@ -221,6 +221,20 @@ class Block:
         self.drop(net, point.x, point.y)
         return point
 
+    def row(self, devices, kind, x, y, side, rail, rail_y, gap):
+        """Place single-finger devices left to right. A device may carry a
+        seventh field, its x, to line it up under or over another."""
+        placed = {}
+        for name, w, l, left, right, gate, *at in devices:
+            x = at[0] if at and at[0] is not None else x
+            mos = self.mos(name, kind, w, l, x, y)
+            for index, net in enumerate([left, right]):
+                self.strip(mos, index, net, rail_y if net == rail else None)
+            contact = self.gate(mos, gate, side)
+            placed[name] = mos
+            x = contact.x + 0.15 + gap
+        return placed, x
+
     def rail(self, net, y, x1, x2):
         return self.rect("Metal1", x1, y - RAIL / 2, x2, y + RAIL / 2, net)
 
