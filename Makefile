@@ -17,19 +17,20 @@ all: settle
 settle:
 	$(SIGNOFF) sim $(CONFIG) settle --corner typical
 
-# Settle runs at the crossings that the three corners leave out, outside CI.
-# Results are recorded in doc/design_notes.rst.
-CROSSINGS := slow:temp=70 fast:temp=0 typical:vdd=3.0 typical:vdd=3.6
+# Shortest bench of each block at the corner crossings of tools/crossings.toml,
+# outside CI, two runs at a time. Results are recorded in doc/design_notes.rst.
+CROSSING_CORNERS := typical slow_hot slow_high fast_low fast_cold slow_bcs fast_wcs
+CROSSING_BENCHES := predictor comparator bias_block clamp sampler_block pump_block pump_loop powerdown
 
-crossings:
+crossings: layout
 	mkdir -p build/crossings
-	for case in $(CROSSINGS); do \
-	  corner=$${case%%:*}; setting=$${case#*:}; \
-	  $(SIGNOFF) sim $(CONFIG) settle --corner $$corner --at $$setting --at slope=0.2,1.0 \
-	    --out build/crossings/$$corner-$${setting/=/-} \
-	    > build/crossings/$$corner-$${setting/=/-}.log 2>&1 & \
-	done; wait
-	cat build/crossings/*.log
+	for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
+	  echo $$corner $$bench; done; done \
+	| xargs -P 2 -n 2 sh -c '$(SIGNOFF) sim tools/crossings.toml $$1 --corner $$0 \
+	    --out build/crossings/$$0-$$1 > build/crossings/$$0-$$1.log 2>&1 \
+	    || echo "failed: $$0 $$1"'
+	grep -H " = " build/crossings/*.log > build/crossings/figures.txt
+	cat build/crossings/figures.txt
 
 # ------------------------------------------------------------------------------
 # Layout

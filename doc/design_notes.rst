@@ -137,6 +137,14 @@ name the run that made them. All runs so far are on the schematic.
    stepping with VBIAS at exactly 3.0 V. The startup bench now uses that
    preset.
 
+2.4 Longer largest step for the long transients
+   The long benches take about 900 time points a cycle on the extracted
+   blocks, because the 20 ns print step also caps the step. With the cap
+   raised to 100 ns the settle bench at typical, 0.5 V/us, gave +0.3569 mV
+   against +0.3584 mV in 47,302 time points against 73,463. The startup
+   bench at the slow corner from VBIAS at VDD then stopped with "timestep too
+   small" at 217 us, so every long bench keeps the 20 ns cap.
+
 3. Pump and sampler
 -------------------
 
@@ -253,8 +261,9 @@ name the run that made them. All runs so far are on the schematic.
 5. Runs recorded outside CI
 ---------------------------
 
-These runs are kept here because CI does not repeat them. Both are on the
-schematic of this version, run by hand with the sign-off netlists and options.
+These runs are kept here because CI does not repeat them. They were run by
+hand with the sign-off netlists and options; 5.1 and 5.2 on the schematic of
+an earlier version, 5.3 with the drawn blocks extracted.
 
 5.1 Start-up from VBIAS at VDD at 0.2 V/us
    The startup bench with 7.5 us rises and 120 cycles, VBIAS preset at VDD,
@@ -273,6 +282,29 @@ schematic of this version, run by hand with the sign-off netlists and options.
    normal run (-2.1 mV at cycle 40). The operating point itself needs IBIAS,
    so the run starts with it and removes it, rather than powering up without
    it.
+
+5.3 Block benches at the corner crossings
+   `make crossings` runs the shortest bench of each block (predictor,
+   comparator, bias_block, clamp, sampler_block, pump_block, pump_loop and
+   powerdown) with the four drawn blocks extracted, at the crossings that the
+   three corners leave out (tools/crossings.toml): slow at 70 C, slow at
+   3.6 V, fast at 3.0 V, fast at 0 C, and slow and fast transistors each
+   with the opposite rhigh and MIM corner. Every block worked at every
+   crossing and held its rows, with one exception. The sampler's pedestal was
+   +0.545 mV at fast and 3.0 V against 0.5 mV, because the NMOS switches'
+   gate swing follows VDD while the PMOS one does not, so the two injections
+   cancel at one supply only. Scomp's PMOS was re-centred for the 400 fF
+   sampler of section 7 (1.8 um). Its pedestal is now -0.33 to +0.41 mV over
+   the three corners and all six crossings (sampler_block, extracted), and
+   the case with VDD at 3.0 V at every corner is kept as the row
+   sampler_pedestal_low_supply. Elsewhere the extremes were a predictor
+   advance of 325.9 ns (fast, 3.0 V) and 752.2 ns (slow, 3.6 V), a
+   comparator ceiling margin of at least 0.423 V, a first-stage threshold of
+   at most 0.646 V, a power-down current of at most 47.64 nA (fast with wcs
+   passives), a pump phase margin of at least 71.9 deg and a clamp overshoot
+   of zero. The sampler_block and pump_loop crossings were run again with
+   the 400 fF sampler, the others with the 200 fF one, which they do not
+   contain.
 
 6. Layout
 ---------
@@ -364,10 +396,21 @@ bench is therefore still moving. The figures so far are these:
    80-cycle run at 0.5 V/us at the fast corner still drifts +0.72 mV
    (-1.28 mV of error), so the row stands in signoff/pending.
 
-No change that raises the loop gain where it is lowest has been tried yet.
-A tau that moves less over corners and temperature would do it, but rhigh
-alone sets the spread of R (its tolerance and -2300 ppm/K), and the
-specification fixes the gain-five mirror onto an rhigh resistor. At light
-load the timing bench runs only 30 cycles, so the drift of
-that case (row timing_light_drift) still shows the slow loop.
+4. Sampler at twice the size. The per-cycle error ratios of the settle runs
+   of 3 gave an effective S_crit about 2.8 times the design value at every
+   corner (near 2.9 V/us at slow, 0.5 V/us, and near 6 V/us at slow,
+   1 V/us), so the slow corner had room for more gain. Csamp is now 400 fF
+   and every switch device is twice as wide, so Ron Csamp, and with it the
+   lag of the sampled error, stays as it was. The share of the sampled charge
+   that reaches 100 fF on HOLD rose from 0.65 to 0.69 to 0.78 to 0.81
+   (sampler_block, extracted). With the pump of this version, settle bench,
+   extracted: fast, 0.5 V/us, +0.38 mV with a drift of +0.15 mV (converging
+   by about 0.92 a cycle, against 0.955); fast, 0.2 V/us, -0.93 mV with a
+   drift of +0.13 mV (0.978 a cycle, against 0.987); slow, 1 V/us,
+   +3.23 mV (from +2.93 mV) with no overshoot in the large-signal steps.
+
+A tau that moves less over corners and temperature would raise the gain
+where it is lowest without adding any at the slow corner, but rhigh alone sets
+the spread of R (its tolerance and -2300 ppm/K), and the specification fixes
+the gain-five mirror onto an rhigh resistor.
 

@@ -16,7 +16,7 @@ block = Block("sampler")
 VSS_Y  = 0.0
 NMOS_Y = 1.5
 PMOS_Y = 8.4
-VDD_Y  = 10.5
+VDD_Y  = 11.6
 PITCH  = 3.2
 
 # PMOS gate nets sit above the NMOS gate nets of the same switch. SAMP runs
@@ -35,19 +35,19 @@ for index, net in enumerate(["TRIP2", "TRIPB1", "TRIP", "VIN", "SAMP", "HOLD",
 # strip and their gates contacted beside it. The switches have SAMP on the
 # right strip and their gates contacted on the left.
 columns = [
-    # gate P,  gate N,   left,   right,    PMOS w
-    ("TRIP",   "TRIP",   None,   "TRIPB1", 0.6),
-    ("TRIPB1", "TRIPB1", None,   "TRIP1",  0.6),
-    ("TRIP1",  "TRIP1",  None,   "TRIPB2", 0.6),
-    ("TRIPB2", "TRIPB2", None,   "TRIP2",  0.6),
-    ("TRIP2",  "TRIPB2", "VIN",  "SAMP",   0.6),
-    ("TRIPB1", "TRIP1",  "HOLD", "SAMP",   0.85),
+    # gate P,  gate N,   left,   right,    PMOS w, NMOS w
+    ("TRIP",   "TRIP",   None,   "TRIPB1", 0.6,    0.3),
+    ("TRIPB1", "TRIPB1", None,   "TRIP1",  0.6,    0.3),
+    ("TRIP1",  "TRIP1",  None,   "TRIPB2", 0.6,    0.3),
+    ("TRIPB2", "TRIPB2", None,   "TRIP2",  0.6,    0.3),
+    ("TRIP2",  "TRIPB2", "VIN",  "SAMP",   1.2,    0.6),
+    ("TRIPB1", "TRIP1",  "HOLD", "SAMP",   1.8,    0.6),
 ]
 
-for index, (gate_p, gate_n, left, right, width) in enumerate(columns):
+for index, (gate_p, gate_n, left, right, width_p, width_n) in enumerate(columns):
     x = index * PITCH
-    pmos = block.mos("P%d" % index, "pmosHV", width, 0.4, x, PMOS_Y)
-    nmos = block.mos("N%d" % index, "nmosHV", 0.3, 0.45, x, NMOS_Y)
+    pmos = block.mos("P%d" % index, "pmosHV", width_p, 0.4, x, PMOS_Y)
+    nmos = block.mos("N%d" % index, "nmosHV", width_n, 0.45, x, NMOS_Y)
     if left is None:
         block.strip(pmos, 0, "VDD", VDD_Y)
         block.strip(nmos, 0, "VSS", VSS_Y)
@@ -66,7 +66,7 @@ for index, (gate_p, gate_n, left, right, width) in enumerate(columns):
 # ------------------------------------------------------------------------------
 # Csamp sits beside the switches, so SAMP has one short track to its top plate.
 cap_x = len(columns) * PITCH + 2.5
-mim = block.cmim(11.5, 11.5, cap_x, VSS_Y - 0.3)
+mim = block.cmim(16.3, 16.3, cap_x, VSS_Y - 0.3)
 block.bottom_plate("VSS", cap_x - 0.3, VSS_Y)
 samp_y = block.tracks["SAMP"][0]
 block.top_plate("SAMP", mim, cap_x - 2.5, samp_y)

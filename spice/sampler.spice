@@ -22,11 +22,11 @@ XI4N    TRIP2   TRIPB2  VSS     VSS     sg13_hv_nmos w=0.3u l=0.45u $ minimum in
 * Switches and hold capacitor
 * ------------------------------------------------------------------------------
 * Ssamp closed while TRIP is low, Scomp while TRIP is high
-XSSN    VIN     TRIPB2  SAMP    VSS     sg13_hv_nmos w=0.3u l=0.45u $ minimum, low charge injection
-XSSP    VIN     TRIP2   SAMP    VDD     sg13_hv_pmos w=0.6u l=0.4u  $ twice the NMOS
-XSCN    HOLD    TRIP1   SAMP    VSS     sg13_hv_nmos w=0.3u l=0.45u $ minimum, low charge injection
-XSCP    HOLD    TRIPB1  SAMP    VDD     sg13_hv_pmos w=0.85u l=0.4u $ pedestal under 0.5 mV at tt, ss, ff
+XSSN    VIN     TRIPB2  SAMP    VSS     sg13_hv_nmos w=0.6u l=0.45u $ scales with Csamp, so Ron Csamp stays near 2 ns
+XSSP    VIN     TRIP2   SAMP    VDD     sg13_hv_pmos w=1.2u l=0.4u  $ twice the NMOS
+XSCN    HOLD    TRIP1   SAMP    VSS     sg13_hv_nmos w=0.6u l=0.45u $ scales with Csamp
+XSCP    HOLD    TRIPB1  SAMP    VDD     sg13_hv_pmos w=1.8u l=0.4u  $ centres the pedestal between 3.0 and 3.6 V
 
-XCS     SAMP    VSS     cap_cmim w=11.5u l=11.5u                    $ Csamp, 200 fF
+XCS     SAMP    VSS     cap_cmim w=16.3u l=16.3u                    $ Csamp, 400 fF, twice the loop gain of 200 fF
 
 .ends sampler

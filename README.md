@@ -161,7 +161,7 @@ sign-off command. From a fresh clone:
     make            # runs the settle bench at the typical corner
     make layout     # draws the four core blocks into build/gds
     make test       # unit tests, layout, then signoff run on every configuration
-    make crossings  # settle runs at the crossings the corners leave out (outside CI)
+    make crossings  # block benches at the corner crossings (outside CI)
 
 `make test` runs `signoff run` on each configuration in signoff/: the four
 drawn blocks (predictor, comparator, bias, sampler), each with DRC, LVS and its
