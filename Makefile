@@ -7,7 +7,7 @@ CONFIG  := signoff/lookahead.toml
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all settle crossings layout png test unit signoff pending clean
+.PHONY: all settle crossings noise layout png plots test unit signoff pending clean
 
 all: settle
 
@@ -31,6 +31,15 @@ crossings: layout
 	    || echo "failed: $$0 $$1"'
 	grep -H " = " build/crossings/*.log > build/crossings/figures.txt
 	cat build/crossings/figures.txt
+
+# Input-referred noise of the comparator and predictor at the trip point, from
+# .noise, at each corner and at the ends of the settled tail range
+noise:
+	mkdir -p build/noise
+	for corner in typical slow fast; do for tail in 60n 250n; do \
+	  $(SIGNOFF) sim tools/crossings.toml noise --corner $$corner --at itail=$$tail \
+	    --out build/noise/$$corner-$$tail | grep "^noise"; \
+	done; done
 
 # ------------------------------------------------------------------------------
 # Layout
