@@ -7,7 +7,7 @@ CONFIG  := signoff/lookahead.toml
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all settle crossings noise layout png plots test unit signoff pending clean
+.PHONY: all settle crossings noise layout png plots sequencer flow test unit signoff pending clean
 
 all: settle
 
@@ -68,6 +68,18 @@ layout:
 # Picture of the four drawn blocks, committed as doc/layout.png
 png: layout
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/png.py
+
+# ------------------------------------------------------------------------------
+# Wake-up sequencer
+# ------------------------------------------------------------------------------
+# The Icarus bench and reset test write to build/sequencer, and the flow to
+# build/flow.
+
+sequencer:
+	bash benches/sequencer/run.sh
+
+flow:
+	bash flow/run.sh
 
 # ------------------------------------------------------------------------------
 # Check

@@ -375,6 +375,18 @@ the drawn blocks extracted.
    device parameters rather than the wiring. Neither this shift nor the
    larger PBIAS step is explained yet.
 
+6.8 PBIAS kicked by VPRED
+   With the drawn blocks extracted PBIAS stepped 5.39 mV at each ramp and
+   NBIAS 1.79 mV (settle bench, typical, 0.5 V/us), against 1.43 mV on the
+   schematic. The extracted predictor had 10.2 fF between PBIAS and VPRED,
+   whose Metal2 tracks ran side by side along the whole block, and VPRED
+   falls by tau times the slope during every ramp. PBIAS now runs between PD
+   and STANDING, which hold still, and the coupling to VPRED is 1.6 fF. The
+   same run then gives a PBIAS step of 3.37 mV and an NBIAS step of 0.73 mV,
+   and the trip error moved from +0.97 to +0.85 mV. The rest of the step
+   comes from smaller couplings (about 2 fF each to CANCEL and CLAMP in the
+   predictor, 0.5 fF to LOAD in the comparator) and stays in signoff/pending.
+
 7. Loop convergence at the fast corner
 --------------------------------------
 
@@ -414,3 +426,40 @@ where it is lowest without adding any at the slow corner, but rhigh alone sets
 the spread of R (its tolerance and -2300 ppm/K), and the specification fixes
 the gain-five mirror onto an rhigh resistor.
 
+
+8. Wake-up sequencer
+--------------------
+
+8.1 Corners of the loop model ignored
+   The first sequencer bench printed the same edge counts at the three
+   corners, and vvp reported "%cmp/u operand width mismatch". Icarus compared
+   the string argument of the corner's case statement as a zero-width value,
+   so every corner took the typical branch. The corner is now chosen with if
+   and string equality. From VBIAS at VDD at 1 V/us the model then settles
+   from edges 51, 52 and 54 (slow, typical, fast), and from VSS from edges 34,
+   31 and 33 (sequencer bench, RTL with the cycle model of the loop).
+
+8.2 Reset test blind to a register left out of reset
+   With RST_N low from time zero, Icarus gave no falling edge, so the reset
+   synchroniser cleared only at the first clock. In that clock the registers
+   saw an unknown reset with PD_L high, which loaded READY's register with 0.
+   A copy with that register left out of the reset branch therefore gave
+   unknown_outputs = 0. RST_N now starts unknown and falls at 1 ns, and the
+   same copy gives unknown_outputs = 1 (reset test on a scratch copy of the
+   RTL).
+
+8.3 Flow slack read as zero
+   OpenSTA's worst_slack_scene returns seconds, and the first check script
+   printed it with four decimals, so the routed sequencer gave setup and hold
+   slacks of exactly 0 ns, which met the rows but hid the figures. The script
+   now converts with time_sta_ui and fails when a corner has no constrained
+   path. The same database then gives 59.45 ns of setup slack and 0.124 ns of
+   hold slack.
+
+8.4 Metal3 pin against the power ring
+   With pins on all four edges, detailed routing held one Metal3 spacing error
+   between the CLK pin and VDD for eight rounds and cleared it only in the last
+   one, which took 4 min 57 s of routing in a flow of 411 s. Pins now sit on
+   the top and bottom edges only. Routing is then clean after four rounds, and
+   the flow takes 124 s with 59.48 ns of setup slack, 0.119 ns of hold slack
+   and no violation (flow bench, routed layout).

@@ -138,7 +138,9 @@ the part that is not built yet.
      - After reset, or after a power-down longer than 1 ms, the sequencer
        discards 60 edges before it counts 16 settled cycles; its model bench
        starts from both VBIAS rails.
-     - not built yet; pending item sequencer-settle-count
+     - sequencer bench (row sequencer_bench): the cycle model of the loop
+       starts from both VBIAS rails at every corner, and READY must not rise
+       while its error is outside 12 mV
    * - 16
      - Release while VIN is high: ZC rises without a crossing, the sampler
        takes +0.5 V and VBIAS steps down, so the first real trips at

@@ -18,8 +18,10 @@ NMOS_Y = 1.5
 GAP    = 1.2
 
 # PMOS nets on top, NMOS nets at the bottom, shared nets between them. The
-# sense node has an empty slot on either side.
-nets = ["PD", "STANDING", "CANCEL", "PBIAS", "VPRED", None, "SENSE", None,
+# sense node has an empty slot on either side. PBIAS runs beside the static PD
+# and STANDING, because beside VPRED its 10 fF kicked PBIAS by 5 mV at every
+# ramp.
+nets = ["PD", "PBIAS", "STANDING", "CANCEL", "VPRED", None, "SENSE", None,
         "CLAMP", "REPLICA", "RESET", "VREF", "VIN"]
 first = NMOS_Y + 2.5 + 0.45 + 0.75
 for index, net in enumerate(reversed(nets)):
