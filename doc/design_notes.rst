@@ -143,7 +143,13 @@ name the run that made them. All runs so far are on the schematic.
    raised to 100 ns the settle bench at typical, 0.5 V/us, gave +0.3569 mV
    against +0.3584 mV in 47,302 time points against 73,463. The startup
    bench at the slow corner from VBIAS at VDD then stopped with "timestep too
-   small" at 217 us, so every long bench keeps the 20 ns cap.
+   small" at 217 us, so every long bench keeps the 20 ns cap. KLU in place
+   of the default sparse solver took 543 s against 564 s for the same settle
+   run, with the same error, because the device models and not the matrix
+   take the time, so the default solver is kept. Each long run therefore
+   costs about 10 ms a time point on one thread, and the 21 long runs of
+   the settle, startup and wakeup benches alone take about 35 minutes on
+   8 cores.
 
 3. Pump and sampler
 -------------------
