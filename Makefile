@@ -7,7 +7,7 @@ CONFIG  := signoff/lookahead.toml
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all settle crossings noise layout png plots sequencer flow test unit signoff pending clean
+.PHONY: all settle crossings noise layout png plots model records sequencer flow test unit signoff pending clean
 
 all: settle
 
@@ -70,6 +70,32 @@ png: layout
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/png.py
 
 # ------------------------------------------------------------------------------
+# Verilog-A model
+# ------------------------------------------------------------------------------
+# Every simulation of the configuration loads the compiled model ([spice] osdi),
+# so it is built before any sign-off run.
+OPENVAF ?= openvaf
+
+model: build/lookahead.osdi
+
+build/lookahead.osdi: model/lookahead.va
+	@mkdir -p build
+	$(OPENVAF) $< -o $@
+
+# Long records on the model, outside CI. Each corner's block benches run once
+# through the model bench; the sweeps reuse the parameters it saved. Results
+# are written to build/records/*.csv.
+RECORD_CORNERS := typical slow fast
+
+records: layout model
+	mkdir -p build/records
+	for corner in $(RECORD_CORNERS); do \
+	  $(SIGNOFF) sim $(CONFIG) model --corner $$corner --out build/records/$$corner \
+	    > build/records/$$corner.log 2>&1 || exit 1; \
+	done
+	$(PYTHON) tools/model_records.py build/records $(RECORD_CORNERS)
+
+# ------------------------------------------------------------------------------
 # Wake-up sequencer
 # ------------------------------------------------------------------------------
 # The Icarus bench and reset test write to build/sequencer, and the flow to
@@ -84,7 +110,7 @@ flow:
 # ------------------------------------------------------------------------------
 # Check
 # ------------------------------------------------------------------------------
-test: unit layout signoff pending
+test: unit layout model signoff pending
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -245,6 +245,109 @@ name the run that made them. All runs so far are on the schematic.
    5 mV a cycle. The pump also drew 124 nA at typical, against a 40 nA
    budget, most of it while the latch-free window edge crept through its
    gates. A latched window edge had stopped ngspice at the fast corner.
+
+Items 3.11 to 3.17 describe the twin trimmed pump of the second and third
+attempts on the converter-timing rows. It is kept on the local branch
+work-pump2 and is not landed (3.18).
+
+3.11 out2 trimmed away from out1's null
+   With 2 mV put in series with out1's input (pump and sampler in a scratch
+   deck of the pump_timing kind, typical, schematic) the first pump gave a
+   null of -77.4 mV at 200 kHz (TRIP high 2.2 us, low 2.8 us), +0.43 mV at
+   100 kHz and +21.1 mV with TRIP high 40 us and low 1.5 us. The transfer per
+   volt was 36.5, 103.5 and 167 fF. out2 was trimmed with HOLD parked at VREF
+   while each pump phase settled HOLD at out1's own null, so out2 carried out1's
+   offset for the whole TRIP-high time. out1 is now built like out2: M2A drives
+   its own cascoded output, which is steered onto HOLD while TRIP is high and
+   onto its own trim node TRIM1 while TRIP is low, where it is trimmed with
+   HOLD parked. Both outputs are then balanced at VREF, and out1 settles HOLD
+   there. The same deck gave -0.25, -1.00 and -1.09 mV without the added
+   offset and -0.26, -0.95 and -1.16 mV with it.
+
+3.12 OUT1N moved when out1 was steered
+   In the first twin version the out1 NMOS cascode ran in triode while it
+   drove HOLD (OUT1N 1.177 V against 1.223 V on TRIM1), so OUT1N's charge
+   kicked TRIM1 by -0.57 mV at every TRIP fall and HOLD settled 0.35 mV above
+   VREF with TRIP high 40 us (-17.5 pA onto PUMP, scratch deck, typical). XCN
+   now runs at a low density (24/0.5 um) and the out1 NMOS cascodes are
+   0.3/1.5 um, which sets OUT1N near 1.055 V. HOLD then settled within
+   0.05 mV of VREF. The out2 NMOS cascodes are the same devices, so the
+   steering kicks on the two trim nodes match and cancel at the null.
+
+3.13 Cascode bias after a transient operating point
+   With 0.6 pF on VCN and VCP and 3.6 nA legs, the timing bench at the slow
+   corner (light load, 1 V/us, schematic pump) gave +149.9 mV and a drift of
+   -181 mV. The macro's operating point had failed and ngspice's transient
+   fallback left VCN at 0.04 V and NBIAS at 0.09 V. VCN then took about
+   250 us to charge, every cascode was off, and in cycle 4 VBIAS ran to VDD.
+   Smaller or differently referenced capacitors made the fallback itself stop
+   with "timestep too small". Every change of the pump that was tried, even
+   the first pump with smaller switched cascodes and doubled legs, lost the
+   converged operating point at the slow corner with the .ic on VBIAS, while
+   the first pump converged by gmin stepping only narrowly. The settle, timing
+   and wakeup benches now preset VBIAS through a bench switch until 1 us, as
+   the startup bench does (2.3), and the operating point converges by gmin
+   stepping at the slow corner. The decoupling is 0.3 pF.
+
+3.14 Trim drift at light load
+   With 0.3 pF trim capacitors the timing bench at light load and 1 V/us gave
+   -3.55 mV at typical and -1.48 mV at the slow corner, still moving by -1.09
+   and -0.69 mV between the last two windows. A TRIP-low time of about 1 us
+   moves each trim node by only about 6% a cycle, so the trim nodes were
+   still on their way from the operating point to their periodic state. A
+   scratch deck of 20 cycles at light load (typical, TRIP low 1.0 us) showed
+   the null still moving after 20 cycles with 0.3 pF and settling near
+   -4.5 mV with 0.1 pF, because the fall kicks on TRIM1 and TRIM2 still
+   differ (-0.23 and -0.17 mV). The trim capacitors are now 0.1 pF. The
+   timing bench then gave -1.26 mV (typical) and +0.38 mV (slow) with drifts of
+   -0.18 and -0.05 mV.
+
+3.15 Slow convergence at 200 kHz at the fast corner
+   With the trimmed outputs the timing bench at the fast corner, heavy load,
+   0.5 V/us, gave -13.37 mV in the window and a drift of +3.19 mV. The null is
+   not at fault (pump_timing at typical: -3.03 mV at 200 kHz, -2.82 mV at
+   100 kHz, -4.83 mV at light load). The loop started at -58.7 mV and closed
+   only about 5% of its error a cycle, because the follower's time constant
+   (about 6 us with the 10 nA floor) lets a 2.2 us pump phase move only a
+   quarter of the sampled charge (49.5 fF a volt against 107 fF at 100 kHz and
+   205 fF at light load). At light load, 1 V/us, the same corner gave
+   -2.89 mV with a drift of +3.71 mV, since its 30 cycles start from
+   -156 mV. A copy with a 20 nA pump floor gave -3.47 mV and a drift of
+   +1.08 mV at fast, heavy load, 0.5 V/us. That copy was not landed, because
+   it adds 10 nA to the pump and was run on no other row.
+
+3.16 Second operating point of the follower
+   With out1 a cascoded output, the follower also has an operating point with
+   HOLD at VDD, TAIL above OUT1N and the out1 NMOS cascode cut off, and the
+   pump_loop operating point with TRIP high landed there (HOLD 3.299 V, loop
+   gain -121 dB). The bench now ties HOLD to VREF through a 1 GH choke, which
+   fixes the operating point and is open above a few hertz. The phase margin
+   is then 82.5, 82.9 and 81.9 degrees (typical, slow, fast). In a pump phase
+   the same state can be reached only if a late trip lifts HOLD by more than
+   about 0.3 V. The startup bench from VBIAS at VDD, where the error is
+   +500 mV, met its rows at typical (+1.13 mV, 0.016 mV peak-to-peak).
+
+3.17 Power-down current of the doubled bias legs
+   With both VCP legs on in power-down the powerdown bench gave 49.77 nA at
+   the fast corner, 70 C, against 47.64 nA before, because the mirror
+   keep-alive that was removed drew less than the added leg. The second leg
+   now has its own power-down switch, and the same bench gives 45.44 nA.
+
+3.18 Twin pump, not landed
+   With the twin pump and the 400 fF sampler of section 7 the macro met the
+   converter-timing cases that were run (timing bench, extracted blocks):
+   typical heavy load 0.5 V/us -0.51 mV, slow light load 1 V/us +1.92 mV
+   with a drift of -0.19 mV, fast light load 1 V/us -0.17 mV with a drift of
+   -0.12 mV, and settle at slow, 1 V/us, +2.57 mV. At fast, heavy load,
+   0.5 V/us, it gave -7.24 mV with a drift of +2.42 mV, because the
+   follower moves only a quarter of the sampled charge in a 2.2 us phase
+   (3.15). It was not landed, because in its own benches it did not hold its
+   operating point: pump_timing at the slow corner landed in the state of
+   3.16 and gave a null spread of 1289 mV, pump_timing at the fast corner
+   stopped with "timestep too small" at 295.5 us, and the model bench's pump
+   cell at the slow corner found no operating point, so the transfer share
+   and null could not be measured. This version keeps the first pump.
+
 4. Predictor
 ------------
 
@@ -469,3 +572,65 @@ the gain-five mirror onto an rhigh resistor.
    the top and bottom edges only. Routing is then clean after four rounds, and
    the flow takes 124 s with 59.48 ns of setup slack, 0.119 ns of hold slack
    and no violation (flow bench, routed layout).
+
+9. Model
+--------
+
+9.1 Sampler track ended late on the ZC edge
+   With the sampler switches driven by the same 10 mV-wide tanh as ZC and
+   1 mS switches, Csamp kept tracking VIN until OUT was about 25 mV past the
+   threshold, about 16 ns after the ZC edge. The model settled at -7.94 mV
+   (model run with nominal parameters, typical, 0.5 V/us, cycles 31 to 40).
+   The switches now have their own drive, 0.5 mV wide, so the track ends
+   where ZC crosses half the supply, and the model gives +0.40 mV in the same
+   case (model bench, parameters from the extracted blocks).
+
+9.2 Sampling advance put a negative capacitance on VIN
+   The sampling instant's offset was first written as g_samp t_samp dVIN/dt
+   on the VIN branch. With t_samp = -0.32 ns this put about -0.32 pF on VIN,
+   and ngspice stopped with "timestep too small" at the first trip (model,
+   typical, 0.2 V/us, 9.97 us). The advanced input now drives its own
+   internal node.
+
+9.3 Loading the model in the deck dropped the kit's models
+   pre_osdi in a deck replaced the OSDI list of the .spiceinit, and every
+   sg13_hv device failed with "Unknown model type psp103va". The model is
+   loaded through [spice] osdi of the configuration, whose .spiceinit also
+   lists the kit's models, so every bench of the configuration loads it and
+   `make model` runs before sign-off.
+
+9.4 The predictor's range hid the loop instability
+   With the bench ramp from 0.2 V and VREF at 1.2 V, the predictor leaves its
+   range at S tau = 1 V (1.9 V/us at typical). The comparator then starts at
+   the foot of the ramp and the loop gain becomes about
+   1 - (1 V) kappa f Csamp / (V_T Ccomp), about -0.2, so the first sweep
+   stayed stable to 16 V/us at typical. The sweep now lets the model's VPRED
+   and the ramp's bottom run below ground, which the macro cannot do, so that
+   the loop's own limit is found.
+
+9.5 Comparator fit left the model's tail 16 % low
+   Fitted at 80 nA and at 0.2 and 1 V/us, the OTA read 6 % fast at 160 nA and
+   0.5 V/us. The model settled at 90 nA, while the transistors settled near
+   104 nA, so the transistor run of the agreement bench, which starts from the
+   model's VBIAS, started 24 mV (typical), 28.5 mV (slow) and 25.7 mV (fast)
+   late. The fit now uses two tails at the agreement slope, which bracket the
+   settled one, and the starts are 14.5, 18.3 and 14.0 mV.
+
+9.6 A 40-cycle agreement window was not settled
+   At typical the transistors read 0.453 mV in cycles 31 to 40 with -0.229 mV
+   of drift, against 0.36 mV once settled. The run now has 60 cycles, and at
+   typical it reads 0.361 mV with -0.005 mV of drift. The bench prints the
+   drift, so that a window still moving is seen.
+
+9.7 The rounded clamp corner leaked onto VBIAS
+   With a 10 nA rounding the clamp model lifted VBIAS by about 1.5 pA at the
+   settled tail, and the model's error grew with the period, from 0.32 mV at
+   200 kHz to 0.80 mV at 25 kHz (typical, 0.5 V/us). With a 1 nA rounding the
+   same cases give 0.21 and 0.49 mV.
+
+9.8 An oversized Csamp did not break the loop
+   A first planted fault drew Csamp at 28.8 um (1.29 pF). The pump's out1
+   (59 nS) then moved only 16.8 % of the sampled charge in 4.5 us, so the
+   loop gain rose only 1.8 times, to 2.0 V/us at slow (patched copy, model
+   bench), and the stability row still passed. The planted fault shrinks
+   Ccomp instead (tests/faults/bias_ccomp_size.patch).
