@@ -65,6 +65,12 @@ layout:
 	  mv build/gds/$$cell.new.gds build/gds/$$cell.gds; \
 	done
 
+# Datasheet plots from the last sign-off run and the model records, committed
+# as doc/*.png
+plots:
+	$(PYTHON) tools/plots.py --spec build/signoff/lookahead/spec \
+	  --model-error build/records/model_frequency.csv --out doc
+
 # Picture of the four drawn blocks, committed as doc/layout.png
 png: layout
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/png.py

@@ -155,17 +155,33 @@ the transistors and the wake-up sequencer with its flow are not built yet.
 ## 5. Building and checking
 
 The project needs ngspice 45, KLayout with the IHP SG13G2 kit under
-`$PDK_ROOT`, Python 3 with NumPy and pytest, and `signoff`, the project's
-sign-off command. From a fresh clone:
+`$PDK_ROOT`, OpenVAF, Icarus Verilog, Yosys, OpenROAD with
+OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with NumPy and pytest, and
+`signoff`, the project's sign-off command. Matplotlib is needed only for the
+plots. From a fresh clone:
 
     make            # runs the settle bench at the typical corner
     make layout     # draws the four core blocks into build/gds
-    make test       # unit tests, layout, then signoff run on every configuration
+    make model      # compiles the Verilog-A model into build/lookahead.osdi
+    make sequencer  # Icarus bench and reset test of the wake-up sequencer
+    make flow       # stock OpenROAD flow of the sequencer
+    make test       # unit tests, layout, model, then signoff run on every configuration
     make crossings  # block benches at the corner crossings (outside CI)
+    make noise      # noise at the trip point from .noise (outside CI)
+    make records    # long sweeps on the model (outside CI)
+    make plots      # datasheet plots from the last sign-off run
 
 `make test` runs `signoff run` on each configuration in signoff/: the four
 drawn blocks (predictor, comparator, bias, sampler), each with DRC, LVS and its
 own row on the extracted netlist, and then the macro (signoff/lookahead.toml).
-The last line of each run is its verdict, and only SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that everything that failed stands in signoff/pending, which
-CI prints.
+signoff is a tool this project needs and does not contain. The last line of
+each run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that everything that failed stands in signoff/pending, which CI prints.
+The planted faults are listed in the following table.
+
+| Fault patch (tests/faults/)        | Slip                                          | Caught by |
+|------------------------------------|-----------------------------------------------|-----------|
+| sampler_scomp_phase.patch          | Scomp's PMOS gate wired to the NMOS phase      | LVS of the sampler |
+| predictor_resistor_bends.patch     | predictor resistor with five bends, not seven  | row predictor_advance |
+| bias_ccomp_size.patch              | Ccomp worked out from the wrong density        | row loop_stability_model (model) |
+| sequencer_short_discard.patch      | pending discard forgotten at a short power-down | row sequencer_bench |

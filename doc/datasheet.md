@@ -173,3 +173,29 @@ stock OpenROAD flow (routed layout, timed at the slow and fast corners with a
 | worst hold slack              | 0.119 ns  | routed, fast      |
 | routing, DRC and antenna violations | 0   | routed            |
 | cells, flops, area            | 140, 28, 2553 um2 | synthesised |
+
+## 8. Sizing sheet
+
+The sizes follow from the loop and from the kit's mismatch coefficients. The
+sg13_hv models give a one-sigma threshold spread of 7 mV um / sqrt(W L) for a
+single NMOS and 4.5 mV um / sqrt(W L) for a single PMOS, so a pair differs by
+sqrt(2) times that. The matching-critical devices are given in the following
+table.
+
+| Devices                         | Size (W/L)   | Area    | Pair sigma | Role                                      |
+|---------------------------------|--------------|---------|------------|-------------------------------------------|
+| comparator pair XM1, XM2 (PMOS)  | 4/1 um       | 4 um2   | 3.2 mV     | nulled by the loop, only its spread shows |
+| pump input pair (NMOS)           | 4/10 um      | 40 um2  | 1.6 mV     | untrimmed offset, the row's main term     |
+| pump PMOS mirror                 | 4/10 um      | 40 um2  | 1.0 mV     | untrimmed offset                          |
+| predictor unit copies (NMOS)     | 2/2 um, five | 4 um2   | 10 % a unit in current | tau spread, nulled by the loop |
+
+The predictor sets tau = 5 R Cpred with R = 500 kohm of rhigh (eight legs of
+18.7 um at 0.5 um) and Cpred = 200 fF (cmim of 11.5 um square). The diode
+carries 20 nA standing and up to 220 nA at 1 V/us, so it stays in weak
+inversion, and the gain-five mirror sinks 1 uA at 1 V/us, with VPRED at 0.5 V
+at the slow corner where the copies are still saturated. The comparator's
+tail device (4/2 um) is in weak inversion from the 24 nA floor to about
+1 uA, and the settled tail is 35 to 250 nA over corners and slopes. The floor
+is set by the trip condition from VBIAS at VDD, not by the loop. Csamp is
+400 fF with its switches sized with it, so Ron Csamp stays near 2 ns, and Ccomp
+is 1.8 pF split between the rails.
