@@ -69,7 +69,8 @@ layout:
 # as doc/*.png
 plots:
 	$(PYTHON) tools/plots.py --spec build/signoff/lookahead/spec \
-	  --model-error build/records/model_frequency.csv --out doc
+	  --model-error build/records/model_frequency.csv \
+	  --model-sweep build/records/model_sweep.csv --out doc
 
 # Picture of the four drawn blocks, committed as doc/layout.png
 png: layout

@@ -60,7 +60,8 @@ ch2 hold2 0 100f
 * and no current is integrated across the trip-edge spikes. The pedestal step
 * ends before the reset, which in the macro reaches only the parked HOLD. A
 * third run holds TRIP high for 40 us so the follower settles and HOLD-VREF
-* gives the out1 path offset.
+* gives the out1 path offset. The last two repeat the first two with TRIP high
+* for 40 us, the light-load phase, for the null at that length.
 .control
 set num_threads=1
 save i(vm) v(cc) v(hold2) v(hold) v(vref)
@@ -97,6 +98,25 @@ reset
 tran 20n 44u 0 100n
 meas tran hs find v(hold) at=42.9u
 meas tran rs find v(vref) at=42.9u
+set hsv = $&hs
+set rsv = $&rs
+
+* the null again with TRIP high for 40 us, as at light load (finding 17)
+alterparam err=10m
+reset
+tran 20n 45u 0 100n
+meas tran lp0 find v(cc) at=2.9u
+meas tran lp1 find v(cc) at=45u
+let dlp = lp1-lp0
+set dlpv = $&dlp
+
+alterparam err=-10m
+reset
+tran 20n 45u 0 100n
+meas tran ln0 find v(cc) at=2.9u
+meas tran ln1 find v(cc) at=45u
+let dln = ln1-ln0
+set dlnv = $&dln
 
 let qpx = $qpv
 let qnx = $qnv
@@ -104,9 +124,14 @@ let dcpx = $dcpv
 let dcnx = $dcnv
 let dspx = $dspv
 let dsnx = $dsnv
+let dlpx = $dlpv
+let dlnx = $dlnv
+let hsx = $hsv
+let rsx = $rsv
 let untrimmed_mv = -1000*amp*(dcpx+dcnx)/(dcpx-dcnx)
 let pedestal_mv = -1000*amp*(dspx+dsnx)/(dspx-dsnx)
-let out1_mv = 1000*(hs-rs)
+let out1_mv = 1000*(hsx-rsx)
+let untrimmed_long_mv = -1000*amp*(dlpx+dlnx)/(dlpx-dlnx)
 let copy_mv = untrimmed_mv-out1_mv-pedestal_mv
 let ct_ff = -1e15*(qpx-qnx)/(2*amp)
 echo "untrimmed_mv = $&untrimmed_mv"
@@ -114,5 +139,6 @@ echo "out1_mv = $&out1_mv"
 echo "pedestal_mv = $&pedestal_mv"
 echo "copy_mv = $&copy_mv"
 echo "ct_ff = $&ct_ff"
+echo "untrimmed_long_mv = $&untrimmed_long_mv"
 .endc
 .end

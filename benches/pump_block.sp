@@ -129,6 +129,7 @@ save v(pfsp) v(pfsn) v(pfmp) v(pfmn) v(pflp) v(pfln) i(vdda)
 save i(v.xst.vh) i(v.xst.vp) i(v.xsb.vh) i(v.xsb.vp) i(v.xot.vh) i(v.xot.vp) i(v.xob.vh) i(v.xob.vp)
 save i(v.xzt.vp) i(v.xzb.vp) i(v.xbu.vp) i(v.xbd.vp)
 save v(hap) v(han) v(haz) v(har) v(xar.trip)
+save v(xst.xp.out2s) v(xst.xp.out2p) v(xot.xp.out2s) v(xot.xp.out2p)
 save @n.xzt.xp.xt1.nsg13_hv_nmos[ids] @n.xzt.xp.xta.nsg13_hv_nmos[ids] @n.xzt.xp.xtb.nsg13_hv_nmos[ids] @n.xzt.xp.xpo1.nsg13_hv_pmos[ids]
 save @n.xbu.xp.xt1.nsg13_hv_nmos[ids] @n.xbu.xp.xta.nsg13_hv_nmos[ids] @n.xbu.xp.xtb.nsg13_hv_nmos[ids]
 save @n.xbd.xp.xt1.nsg13_hv_nmos[ids] @n.xbd.xp.xta.nsg13_hv_nmos[ids] @n.xbd.xp.xtb.nsg13_hv_nmos[ids]
@@ -157,6 +158,11 @@ meas tran p4 find i(v.xob.vp) at=12.5u
 meas tran ltop find i(v.xzt.vp) at=12.5u
 meas tran lbot find i(v.xzb.vp) at=12.5u
 meas tran loff avg i(v.xzb.vp) from=14u to=20u
+* out2's PMOS mirror device XPO2 with PUMP at the top of its range (finding 21)
+meas tran vs_sink find v(xst.xp.out2s) at=12.5u
+meas tran vd_sink find v(xst.xp.out2p) at=12.5u
+meas tran vs_src find v(xot.xp.out2s) at=12.5u
+meas tran vd_src find v(xot.xp.out2p) at=12.5u
 
 * transfer share
 meas tran qsp0 find v(pfsp) at=2.9u
@@ -226,6 +232,7 @@ let f_mid = ct_mid/cse
 let f_large = ct_large/cse
 let q_large_fc = 1e15*abs(qlp)
 let idd_na = -1e9*idda
+let out2_vsd_v = min(vs_sink-vd_sink, vs_src-vd_src)
 * sampled voltage against VIN at the instant TRIP crosses VDD/2, over the slope
 let t_sample_ns = 1e9*((sr-sz)/(cse*ramp)-(tx-tcross))
 
@@ -253,5 +260,6 @@ echo "leak_bot_pa = $&leak_bot_pa"
 echo "off_leak_pa = $&off_leak_pa"
 echo "idd_na = $&idd_na"
 echo "t_sample_ns = $&t_sample_ns"
+echo "out2_vsd_v = $&out2_vsd_v"
 .endc
 .end

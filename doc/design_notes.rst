@@ -149,7 +149,11 @@ name the run that made them. All runs so far are on the schematic.
    take the time, so the default solver is kept. Each long run therefore
    costs about 10 ms a time point on one thread, and the 21 long runs of
    the settle, startup and wakeup benches alone take about 35 minutes on
-   8 cores.
+   8 cores. The whole CI took 3819 s on the fresh clone of commit c724963
+   and 1929 s on that of commit f3ac0f2 on another machine of the same
+   size, with the same benches and no change to any circuit, so the time
+   depends on the machine as much as on the decks; both are over the
+   30-minute aim.
 
 3. Pump and sampler
 -------------------
@@ -347,6 +351,21 @@ work-pump2 and is not landed (3.18).
    stopped with "timestep too small" at 295.5 us, and the model bench's pump
    cell at the slow corner found no operating point, so the transfer share
    and null could not be measured. This version keeps the first pump.
+
+3.19 Trim loop slower than its row at the fast corner
+   The trim_loop bench (pump alone, schematic, TRIP held low, HOLD stepped
+   by 5 mV from VREF) gave a trim step of 20 to 23 mV with no overshoot
+   (0.04 % at most), so the loop behaves as the single integrator it was
+   drawn as: out2's net current on the 0.3 pF trim capacitor through MT's
+   weak-inversion transconductance. It settled within 5 % in 97.5 us (slow),
+   99.3 us (typical) and 109.5 us (fast), against the 100 us of the row
+   trim_settling. The step in which trim rises (HOLD stepped down, MT's
+   current falling) takes about twice as long as the other (45 to 54 us),
+   because MT's transconductance falls with its current. A smaller trim
+   capacitor would speed it in proportion, but it raises the trim step from
+   each steering edge of 3.4 in the same proportion, so it needs the
+   converter-timing runs again. Not changed in this version; the row stands
+   in signoff/pending.
 
 4. Predictor
 ------------
@@ -634,3 +653,20 @@ the gain-five mirror onto an rhigh resistor.
    loop gain rose only 1.8 times, to 2.0 V/us at slow (patched copy, model
    bench), and the stability row still passed. The planted fault shrinks
    Ccomp instead (tests/faults/bias_ccomp_size.patch).
+
+9.9 Loop gain grows with the TRIP-high time
+   The model records (`make records`, model with parameters from the
+   extracted blocks of the sign-off run of commit f3ac0f2) gave +121.3 mV at
+   typical and +254.6 mV at slow at 2 V/us and 25 kHz, against 4.5 and
+   6.5 mV at 50 kHz. The errors alternate (+121 / -113 mV and +255 /
+   -243 mV) with no drift: the loop is in a limit cycle of period two. out1
+   settles HOLD through about 8 us (gm_pump 54 nS on 431 fF at typical), so
+   the share f of the sampled charge that reaches VBIAS is 0.43 in the model
+   bench's 4.5 us phase and 0.91 in the 19.6 us high dwell at 25 kHz, and
+   S_crit falls as 1/f, from 3.38 to about 1.6 V/us. 2 V/us is outside the
+   input range, and no record inside it is unstable, but the margin at light
+   load (TRIP high 40 us) is thin at the slow corner: at 1 V/us the model's
+   error rings by about -0.7 a cycle before it settles at +3.17 mV, so S_crit
+   there is near 1.2 V/us. Not changed in this version. A pump phase of
+   fixed length, as in the windowed pump of 3.10, would hold f, and with it
+   S_crit, whatever the TRIP-high time.

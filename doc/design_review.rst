@@ -180,7 +180,9 @@ project that covers them.
      - Not fixed in this version. A windowed pump that trims out2 at VREF
        met the case on the schematic but stopped ngspice in the start-up
        bench (design notes, section 3.10); pending item pump-timing.
-     - rows timing_light_error and timing_light_mismatch (pending)
+     - rows timing_light_error and timing_light_mismatch, and row
+       untrimmed_offset_long (offset bench, null with TRIP high for 40 us,
+       50 samples, pending)
    * - 18
      - The first-stage load swung its drain by 2 V and kicked PBIAS by -10
        and +9 mV at every trip and reset, and NBIAS by 3 mV through its leg.
@@ -193,8 +195,9 @@ project that covers them.
      - The loop converged by only 0.982 a cycle at the fast corner and
        0.2 V/us, so the settled window was still moving.
      - risks trip error and the stretch row
-     - Not fixed in this version; the figures so far are in the design
-       notes, section 7.
+     - The sampler at twice the size (Csamp 400 fF, switches twice as wide)
+       raises the loop gain about twofold at every corner; the figures are
+       in the design notes, section 7.
      - row settle_drift at every corner and slope; row timing_light_drift
    * - 20
      - The first inverter drew 171 nA on average at each slow reset, and the
@@ -209,8 +212,15 @@ project that covers them.
      - out2's PMOS half had 0.14 V of source-drain voltage at the fast
        corner during the pump phase.
      - minor
-     - Not fixed in this version (pending item out2-headroom).
-     - none yet
+     - No change to the circuit. With PUMP 0.35 V below VDD, the top of its
+       range, out2's PMOS mirror device keeps 0.131 V (slow), 0.152 V
+       (typical) and 0.182 V (fast) of source-drain voltage (pump_block,
+       schematic), above the 0.1 V, about 4 V_T, at which a weak-inversion
+       device saturates. The twin pump of the design notes, section 3.18,
+       which kept 0.19 V, is not landed.
+     - row out2_headroom (pump_block bench, out2_vsd_v) at every corner;
+       the bench's compliance_pct figure gives the out2 copy's change over
+       the PUMP range
    * - 22
      - The comparator's ceiling was taken at VPRED = VREF only, not at the
        0.485 V where the slow corner runs at 1 V/us.

@@ -10,6 +10,8 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import model_bench  # noqa: E402
 from model_bench import BenchError, Setting, Timing  # noqa: E402
@@ -26,6 +28,15 @@ LIGHT_SLOPES = (0.2, 1.0)
 FIELDS = ["corner", "case", "slope_vus", "frequency_khz", "error_mv", "drift_mv",
           "bad_cycles", "tail_na"]
 
+# cycle gain of the error over slope, against S_crit: the model bench's sweep
+# (VPRED and the ramp's bottom free to run below ground) at fixed slopes
+SWEEP_SLOPES = (0.2, 0.35, 0.5, 0.7, 1.0, 1.4, 2.0, 2.8, 4.0, 5.6, 8.0)
+SWEEP_CYCLES = 60
+SWEEP_KICK_V = 0.002   # V times V/us
+SWEEP_FIT    = 12
+SWEEP_FIELDS = ["corner", "slope_vus", "cycle_gain", "bad_cycles", "s_crit_vus",
+                "s_crit_f_vus"]
+
 
 def header_value(text, pattern, what):
     match = re.search(pattern, text, re.MULTILINE | re.IGNORECASE)
@@ -35,7 +46,7 @@ def header_value(text, pattern, what):
 
 
 def corner_setting(folder, corner):
-    run = Path(folder) / corner
+    run = Path(folder).resolve() / corner
     bench = run / "spec" / "model" / corner
     header = bench / "header.spice"
     try:
@@ -82,15 +93,52 @@ def record_corner(folder, corner):
     return rows
 
 
+def sweep_corner(folder, corner):
+    """Small-signal cycle gain of the error at each sweep slope.
+
+    VBIAS starts SWEEP_KICK_V / slope above the delay-matched value, which
+    puts about 20 mV of late error on the first cycles at every slope. The gain
+    is the least-squares ratio of successive errors, taken about the mean of
+    the last 10 cycles, over cycles 2 to SWEEP_FIT + 1, before an unstable loop
+    reaches its limit cycle.
+    """
+    setting, saved = corner_setting(folder, corner)
+    parameters, derived, _ = model_bench.read_parameters(saved)
+    unclamped = dict(parameters, v_low=model_bench.SWEEP_VPRED_LOW)
+    crit = model_bench.s_crit(parameters, derived, with_share=False)
+    crit_f = model_bench.s_crit(parameters, derived, with_share=True)
+    rows = []
+    for slope in SWEEP_SLOPES:
+        tag = f"{slope:g}".replace(".", "p")
+        vbias0 = model_bench.start_vbias(setting, parameters, derived, slope) \
+            + SWEEP_KICK_V / slope
+        bottom = 1.2 - slope * derived["tau"] * 1e6 - model_bench.SWEEP_RAMP_LEAD
+        found, _ = model_bench.run_model(
+            setting, unclamped, f"record_sweep_{tag}", slope, SWEEP_CYCLES,
+            vbias0, Timing.equal(slope, bottom=bottom))
+        bad = sum(1 for cycle in found[1:] if not cycle.good)
+        gain = float("nan")
+        if bad == 0:
+            errors = np.array([cycle.error for cycle in found])
+            deviation = errors[1:SWEEP_FIT + 1] - errors[-10:].mean()
+            scale = float(np.dot(deviation[:-1], deviation[:-1]))
+            gain = float(np.dot(deviation[1:], deviation[:-1]) / scale) if scale > 1e-6 else 0.0
+        rows.append({"corner": corner, "slope_vus": slope, "cycle_gain": round(gain, 4),
+                     "bad_cycles": bad, "s_crit_vus": round(crit, 4),
+                     "s_crit_f_vus": round(crit_f, 4)})
+    return rows
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Long model records over slope and timing.")
     parser.add_argument("folder", help="folder of the model bench runs, one per corner")
     parser.add_argument("corners", nargs="+")
     options = parser.parse_args(argv)
     try:
-        rows = []
+        rows, sweep = [], []
         for corner in options.corners:
             rows += record_corner(options.folder, corner)
+            sweep += sweep_corner(options.folder, corner)
     except BenchError as error:
         print(f"{parser.prog}: error: {error}", file=sys.stderr)
         return 1
@@ -102,6 +150,12 @@ def main(argv=None):
             writer.writeheader()
             writer.writerows(row for row in rows if row["case"] == case)
         print(f"wrote {path}")
+    path = Path(options.folder) / "model_sweep.csv"
+    with open(path, "w", newline="") as stream:
+        writer = csv.DictWriter(stream, SWEEP_FIELDS)
+        writer.writeheader()
+        writer.writerows(sweep)
+    print(f"wrote {path}")
     return 0
 
 

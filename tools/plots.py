@@ -10,6 +10,7 @@ import sys
 from pathlib import Path
 
 import matplotlib
+import matplotlib.ticker
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -67,7 +68,7 @@ def startup_plot(spec, target):
     axis.axhspan(-12, 12, color="0.9", zorder=0)
     axis.set_xlabel("cycle")
     axis.set_ylabel("trip error (mV)")
-    axis.set_title("Start-up at 1 V/us, extracted", fontsize=9)
+    axis.set_title("Start-up at 1 V/us, core extracted, pump schematic", fontsize=9)
     axis.legend(fontsize=6, ncol=2)
     save(figure, target)
 
@@ -90,7 +91,7 @@ def settled_error_plot(table, model_csv, target):
     for corner in CORNERS:
         points = sorted((slope, values["trip_error_mv"])
                         for (name, slope), values in table.items() if name == corner)
-        axis.plot(*zip(*points), "o-", color=COLOURS[corner], label=f"{corner}, extracted")
+        axis.plot(*zip(*points), "o-", color=COLOURS[corner], label=f"{corner}, transistors")
     if model_csv:
         with open(require(model_csv)) as stream:
             rows = list(csv.DictReader(stream))
@@ -103,7 +104,7 @@ def settled_error_plot(table, model_csv, target):
     axis.axhspan(-5, 5, color="0.9", zorder=0)
     axis.set_xlabel("slope (V/us)")
     axis.set_ylabel("settled trip error (mV)")
-    axis.set_title("Settled error at 100 kHz", fontsize=9)
+    axis.set_title("Settled error at 100 kHz: transistors (core extracted,\npump schematic) and model", fontsize=9)
     axis.legend(fontsize=6)
     save(figure, target)
 
@@ -117,7 +118,7 @@ def supply_plot(table, target):
     axis.set_xlabel("slope (V/us)")
     axis.set_ylabel("supply current (uA)")
     axis.set_ylim(bottom=0)
-    axis.set_title("Average supply at 100 kHz, extracted", fontsize=9)
+    axis.set_title("Average supply at 100 kHz, core extracted, pump schematic", fontsize=9)
     axis.legend(fontsize=7)
     save(figure, target)
 
@@ -143,6 +144,9 @@ def stability_plot(sweep_csv, target):
     axis.axhline(-1, color="0.5", linewidth=0.8)
     axis.axhline(1, color="0.5", linewidth=0.8)
     axis.set_xscale("log")
+    axis.set_xticks([0.2, 0.5, 1, 2, 5])
+    axis.xaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
+    axis.xaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
     axis.set_xlabel("slope (V/us)")
     axis.set_ylabel("error gain per cycle")
     axis.set_title("Model: cycle gain against slope (dotted: S_crit with f)", fontsize=9)

@@ -15,9 +15,14 @@ ROOT = Path(__file__).resolve().parent.parent
 VIEWS = {"schematic": "schematic", "configured": "extracted", "extracted": "extracted",
          "layout": "extracted"}
 
+# benches whose figure is not a transistor run: the view is the bench's own
+BENCH_VIEWS = {"model": "model", "agreement": "model and mixed", "sequencer": "RTL",
+               "flow": "routed"}
+
 
 def load_rows(config):
-    rows = {}
+    """Rows of a configuration, and the names of its drawn cells."""
+    rows, drawn = {}, set()
     pending = [Path(config)]
     while pending:
         path = pending.pop()
@@ -27,7 +32,8 @@ def load_rows(config):
             pending.append(Path(data["include"]))
         for spec in data.get("spec", []):
             rows[spec["name"]] = spec
-    return rows
+        drawn |= {cell["name"] for cell in data.get("cell", []) if "layout" in cell}
+    return rows, drawn
 
 
 def limit_text(spec):
@@ -51,7 +57,16 @@ HEADER = ["| Row | Limit | Unit | Typical | Least | Greatest | Worst at | View |
           "|---|---|---|---|---|---|---|---|"]
 
 
-def table(rows, values):
+def bench_cells(spec_folder, bench):
+    """Subcircuits that a bench's first run simulated (its cells.spice)."""
+    runs = sorted(path for path in (spec_folder / bench).glob("*/cells.spice"))
+    if not runs:
+        raise SystemExit(f"no cells.spice under {spec_folder / bench}")
+    return {line.split()[1].lower() for line in runs[0].read_text().splitlines()
+            if line.lower().startswith(".subckt")}
+
+
+def table(rows, values, drawn=frozenset(), spec_folder=None):
     lines = []
     for name, entries in values.items():
         spec = rows.get(name)
@@ -66,7 +81,15 @@ def table(rows, values):
                        low - value if low is not None else -1e30)
 
         worst = max(entries, key=lambda entry: distance(entry[1]))
-        views = sorted({VIEWS.get(view, view) for _, _, view in entries})
+        bench = spec["figure"].split(".")[0]
+        # In a configuration with drawn cells, sign-off names a bench that
+        # also holds an undrawn cell (the pump, the power-down block)
+        # "schematic"; its drawn cells are still extracted, so it is "mixed".
+        local = VIEWS
+        if drawn and bench not in BENCH_VIEWS and bench_cells(spec_folder, bench) & drawn:
+            local = dict(VIEWS, schematic="mixed")
+        views = [BENCH_VIEWS[bench]] if bench in BENCH_VIEWS else \
+            sorted({local.get(view, view) for _, _, view in entries})
         sampled = any("sigma" in where for where, _, _ in entries)
         typical_text = "3σ " + " / ".join(map(number, typical)) if sampled else \
             " / ".join(map(number, typical)) or "-"
@@ -85,7 +108,7 @@ def main(argv=None):
     output = list(HEADER)
     for pair in options.pairs:
         config, _, path = pair.partition("=")
-        rows = load_rows(config)
+        rows, drawn = load_rows(config)
         values = defaultdict(list)
         with open(path) as stream:
             for record in csv.DictReader(stream):
@@ -93,7 +116,7 @@ def main(argv=None):
                     (record["where"], float(record["value"]), record["netlist"]))
         if not values:
             raise SystemExit(f"{path} holds no values")
-        output.extend(table(rows, values))
+        output.extend(table(rows, values, drawn, Path(path).parent))
     print("\n".join(output))
     return 0
 

@@ -93,6 +93,134 @@ fast is hot for leakage.
 | slow    | ss  | wcs           | 3.0 V | 1.08 V | 0 C         |
 | fast    | ff  | bcs           | 3.6 V | 1.32 V | 70 C        |
 
+## 4. Characteristics
+
+Every figure in this section comes from the sign-off run of commit f3ac0f2 on
+a fresh clone (`bash .ci/run`, 22 December 2026, exit 0), unless its table
+names another run. The commits after it change no circuit, layout, model or
+logic. Typical gives the value at the typical corner (one per case, in the
+order of the row's cases), least and greatest span the three corners of
+section 3, 3σ marks a figure over 50 fixed-seed mismatch samples at typical,
+and worst at names the case furthest toward the limit. The view column marks
+each figure: extracted (drawn blocks alone, from their extracted layouts),
+mixed (the drawn blocks extracted, with the pump and power-down block as
+schematics, which are not drawn), model (section 7), RTL and routed (section
+6). The tables were written by tools/results_table.py from the run's values.
+
+### 4.1 Drawn blocks, extracted
+
+Each drawn block has its own configuration, which ran DRC (zero errors), LVS
+(match) and its own row on the extracted netlist at the three corners; each
+ended in SIGNOFF PASS. The sum of the extracted wiring capacitance is taken
+from the extracted netlists of the same run.
+
+| Row | Limit | Unit | Typical | Least | Greatest | Worst at | View |
+|---|---|---|---|---|---|---|---|
+| predictor_advance | 250 to 800 | ns | 524.8 | 325.8 | 751.8 | slow slope=0.5 | extracted |
+| comparator_threshold | ≤ 1 | V | 0.5772 | 0.484 | 0.6443 | slow | extracted |
+| bias_floor | 18 to 32 | nA | 24.46 | 24.28 | 24.75 | slow | extracted |
+| sampler_pedestal | ±0.5 | mV | -0.03423 | -0.3346 | 0.1917 | fast | extracted |
+| sampler_pedestal_low_supply | ±0.5 | mV | 0.212 | 0.1917 | 0.4057 | fast vdd=3.0 | extracted |
+
+| Block      | Area (um2) | Wiring (fF) |
+|------------|------------|-------------|
+| predictor  | 5843.8     | 147.2       |
+| comparator | 1879.5     | 74.0        |
+| bias       | 3601.7     | 115.2       |
+| sampler    | 717.5      | 22.0        |
+
+The block benches of the macro's configuration, on the same extracted
+blocks, give the following figures.
+
+| Row | Limit | Unit | Typical | Least | Greatest | Worst at | View |
+|---|---|---|---|---|---|---|---|
+| comparator_ceiling | ≥ 0.2 | V | 0.4622 | 0.4265 | 0.4925 | fast | extracted |
+| comparator_offset | ±30 | mV | 3σ -22.23 / 17.69 | -22.23 | 17.69 | typical, 3sigma of 50 samples | extracted |
+| comparator_threshold | ≤ 1 | V | 0.577 | 0.4851 | 0.6458 | slow | extracted |
+| predictor_advance | 450 to 550 | ns | 524.8 | 524.8 | 524.8 | typical slope=0.5 | extracted |
+| clamp_overshoot | ≤ 10 | mV | 0 | 0 | 0 | typical | extracted |
+
+### 4.2 Macro
+
+The macro's rows, the locked rows of the specification first and the
+project's own rows after them, are given in the following table. The row
+out2_headroom comes from `signoff sim signoff/lookahead.toml pump_block` at
+each corner on the working tree of the next commit, not from the CI run.
+
+| Row | Limit | Unit | Typical | Least | Greatest | Worst at | View |
+|---|---|---|---|---|---|---|---|
+| function_typical | ≤ 0 | cycles | 0 | 0 | 0 | typical slope=0.5 | mixed |
+| function | ≤ 0 | cycles | 0 / 0 | 0 | 0 | typical slope=0.2 | mixed |
+| trip_error_typical | ±5 | mV | 0.8528 | 0.8528 | 0.8528 | typical slope=0.5 | mixed |
+| trip_error | ±12 | mV | 0.025 / 2.109 | -0.9434 | 3.204 | slow slope=1.0 | mixed |
+| trip_error_stretch | ±5 (stretch) | mV | 0.025 / 2.109 | -0.9434 | 3.204 | slow slope=1.0 | mixed |
+| untrimmed_offset | ±10 | mV | 3σ -2.46 / 2.035 | -2.46 | 2.035 | typical, 3sigma of 50 samples | mixed |
+| startup_error | ±12 | mV | 2.203 / 2.142 | 1.469 | 3.512 | slow rail=1 | mixed |
+| stability | ≤ 3 | mV | 0.0259 / 0.0478 | 0.0259 | 0.2246 | slow rail=1 | mixed |
+| pump_stability | ≥ 45 | deg | 72.26 | 72.03 | 72.46 | fast | mixed |
+| wakeup_first_trip | ≥ 1 |  | 1 | 1 | 1 | typical temp=70 | mixed |
+| wakeup_error | ±12 | mV | 0.6309 | 0.0509 | 1.28 | slow temp=70 | mixed |
+| supply_current | ≤ 1.5 | uA | 0.592 / 0.5545 / 0.5451 | 0.5451 | 0.592 | typical slope=0.2 | mixed |
+| powerdown_current | ≤ 50 | nA | - | 47.64 | 47.64 | fast | mixed |
+| pump_branch_current | ≤ 5 | nA | 2.251 | 2.228 | 2.285 | fast | mixed |
+| wakeup_release_high | ±12 | mV | -1.42 | -1.912 | 0.2713 | fast high=1 slope=0.2 temp=70 | mixed |
+| settle_drift | ±0.3 | mV | -0.0053 / 0.0013 / -0.001 | -0.0053 | 0.1554 | fast slope=0.5 | mixed |
+| startup_function | ≤ 0 | cycles | 0 / 0 | 0 | 0 | typical rail=0 | mixed |
+| wakeup_function | ≤ 0 | cycles | 0 | 0 | 0 | typical temp=70 | mixed |
+| timing_heavy_error | ±12 | mV | -154.2 / -313.8 | -313.8 | -71.67 | typical light=0 slope=1.0 | mixed |
+| timing_heavy_function | ≤ 0 | cycles | 0 / 0 | 0 | 0 | typical light=0 slope=0.5 | mixed |
+| timing_heavy_drift | ±0.3 | mV | -17.97 / -46.56 | -46.56 | -4.775 | typical light=0 slope=1.0 | mixed |
+| timing_light_error | ±12 | mV | 0.4433 / -1.317 | -2.202 | 2.459 | slow light=1 slope=1.0 | mixed |
+| timing_light_function | ≤ 0 | cycles | 0 / 0 | 0 | 0 | typical light=1 slope=0.2 | mixed |
+| timing_light_drift | ±0.3 | mV | -0.777 / -0.8388 | -0.8388 | 1.381 | fast light=1 slope=0.2 | mixed |
+| timing_light_mismatch | ±12 | mV | -8.952 / -4.375 / -16.51 / 3.402 / -15.86 / -0.4139 / -2.75 / 12.93 | -16.51 | 12.93 | typical light=1 slope=1.0 sample 3 | mixed |
+| out2_headroom | ≥ 0.1 | V | 0.1519 | 0.1313 | 0.1822 | slow | mixed |
+| trim_overshoot | ≤ 5 | % | 0.03436 | 0 | 0.03525 | slow | schematic |
+| trim_settling | ≤ 100 | us | 99.27 | 97.47 | 109.5 | fast | schematic |
+| untrimmed_offset_long | ±10 | mV | 3σ -27.92 / 28.05 | -27.92 | 28.05 | typical, 3sigma of 50 samples | mixed |
+
+The settled trip error at 100 kHz stays within -0.94 to +3.20 mV over every
+corner and slope, which meets the stretch row of 5 mV as well. The
+converter-timing rows at heavy load (200 kHz) miss by far, -71.7 to
+-313.8 mV, and are still moving; the light-load error itself is met at every
+corner (-2.20 to +2.46 mV), but its drift reaches +1.38 mV (fast, 0.2 V/us)
+against 0.3 mV, and 3 of its 8 mismatch samples fall outside 12 mV. Each of
+these rows stands in signoff/pending after three recorded attempts (design
+notes, sections 3.10 to 3.18): the pump's charge per cycle depends on the
+TRIP-high and TRIP-low times (design review, findings 17 and 23). The macro
+is therefore specified for the 100 kHz timing of the specification's rows
+and for light load at its mean error; it is not yet fit for heavy load.
+
+### 4.3 Model
+
+The model's rows are given in the following table; section 7 gives the rest
+of its figures.
+
+| Row | Limit | Unit | Typical | Least | Greatest | Worst at | View |
+|---|---|---|---|---|---|---|---|
+| loop_stability_model | ≥ 1 | V/us | 3.4 | 2.511 | 5.718 | slow | model |
+| fixed_bias_ratio | ≥ 10 (stretch) |  | 319 | 131 | 608.8 | fast | model |
+| model_agreement | ≤ 3 | mV | 0.07107 | 0.06532 | 0.1299 | slow | model and mixed |
+
+### 4.4 Wake-up sequencer
+
+The sequencer's rows are given in the following table; section 6 describes
+it.
+
+| Row | Limit | Unit | Typical | Least | Greatest | Worst at | View |
+|---|---|---|---|---|---|---|---|
+| sequencer_bench | ≤ 0 |  | 0 | 0 | 0 | typical | RTL |
+| sequencer_reset | ≤ 0 |  | 0 | 0 | 0 | typical | RTL |
+| flow_setup_slack | ≥ 0 | ns | 59.48 | 59.48 | 59.48 | typical | routed |
+| flow_hold_slack | ≥ 0 | ns | 0.1191 | 0.1191 | 0.1191 | typical | routed |
+| flow_violations | ≤ 0 |  | 0 | 0 | 0 | typical | routed |
+
+### 4.5 Run cost
+
+The long transients of the run took 44,440 to 110,717 accepted time points
+each (largest: settle at the fast corner, 0.2 V/us), under the budget of
+150,000. The whole CI took 1929 s on 8 cores, over the 30-minute aim.
+
 ## 5. Noise
 
 ngspice has no periodic noise analysis, and its devices are silent in a
@@ -102,7 +230,9 @@ comparator at the point where the OTA output sits just below the first
 stage's threshold, with the tail mirrored from 60 nA or 250 nA (the ends of
 the settled range), and refers the OTA's output noise to the VIN source. The
 band ends at 1 MHz, about the reciprocal of twice the 500 ns over which the
-OTA integrates before it trips. The figures are given in the following table.
+OTA integrates before it trips. The figures are given in the following table
+(`make noise` on the working tree of commit f3ac0f2, 22 December 2026,
+extracted predictor and comparator).
 
 | Corner  | Tail   | 1 kHz (nV/rtHz) | 100 kHz (nV/rtHz) | 100 Hz to 1 MHz (uV rms) |
 |---------|--------|-----------------|-------------------|--------------------------|
@@ -174,6 +304,107 @@ stock OpenROAD flow (routed layout, timed at the slow and fast corners with a
 | routing, DRC and antenna violations | 0   | routed            |
 | cells, flops, area            | 140, 28, 2553 um2 | synthesised |
 
+## 7. Model
+
+model/lookahead.va is a continuous-time Verilog-A model of the macro for
+OpenVAF (`make model` writes build/lookahead.osdi). It has no events: every
+switch is a conductance weighted by a tanh of the OTA output, so ngspice sees
+one smooth set of equations. Its terms, each with the section of "An adaptive
+comparator with a linear predictor and an adaptive control loop" that it
+comes from, are given in the following table.
+
+| Block      | Equation in the model                                                                 | Thesis section |
+|------------|----------------------------------------------------------------------------------------|----------------|
+| predictor  | Cpred dV/dt into a weak-inversion diode; gain-five copies sink from VPRED, R to VREF, so VPRED = VREF - 5 R Cpred dVIN/dt; falling-edge clamp in weak inversion | 2.3.2 |
+| comparator | OTA current I_tail tanh(dV / 2 n V_T) into the switching charge Qsw, a ceiling and a reset share of the clamp current; first stage as a tanh at its threshold | 2.3.1 |
+| sampler    | Csamp tracks VIN while OUT is below the threshold and joins HOLD above it, through conductances driven smoothly by OUT | 2.3.3 |
+| pump       | out1 = I_pump tanh(g_m (VREF - HOLD + V_null) / I_pump) on HOLD; out2 = k_out2 out1 on VBIAS while ZC is high, which sets the transfer share f | 2.3.4 |
+| bias       | I_tail = I_floor + I_0 exp(kappa (VDD - VBIAS - V_0) / V_T) on C_comp, with the current-limit clamp lifting VBIAS by k_limit of the excess tail | 2.3.1, 2.4 |
+
+The parameters come from block benches (benches/model/*.cir) run by the
+command bench `model` (tools/model_bench.py) at the same corner and with the
+same netlists as the sign-off run: the predictor, comparator, bias block and
+sampler are their extracted layouts, and the pump is its schematic. The same
+bench then runs the model at 0.2, 0.5 and 1 V/us, sweeps the slope up to the
+first instability of the loop, and compares it with S_crit = 2 V_T C_comp /
+(tau kappa C_samp) (thesis, section 2.4) as written and divided by the
+transfer share f. The `agreement` bench starts the transistors (extracted
+blocks) where the model settled at 0.5 V/us and compares the settled errors.
+
+The parameters and figures of the model bench (run of section 4) are given in
+the following table. The settled tail is the model's at 0.2 V/us, the
+largest of the three slopes.
+
+| Figure                                   | Typical | Slow   | Fast   | View  |
+|------------------------------------------|---------|--------|--------|-------|
+| tau (ns)                                 | 524.8   | 751.8  | 325.8  | extracted predictor |
+| Qsw (fC)                                 | 35.8    | 39.4   | 29.5   | extracted comparator |
+| input pair slope factor n                | 2.48    | 2.78   | 2.59   | extracted comparator |
+| tail gate coupling kappa                 | 0.517   | 0.536  | 0.505  | extracted bias |
+| C_samp (fF)                              | 401.4   | 439.6  | 363.4  | extracted sampler |
+| C_comp (pF)                              | 1.84    | 2.01   | 1.67   | extracted bias |
+| transfer share f                         | 0.378   | 0.378  | 0.370  | schematic pump, extracted sampler |
+| settled tail (nA)                        | 162.7   | 98.3   | 368.5  | model |
+| S_crit as written (V/us)                 | 0.873   | 0.535  | 1.650  | model parameters |
+| S_crit with f (V/us)                     | 2.31    | 1.41   | 4.46   | model parameters |
+| S_crit with f and the floor (V/us)       | 3.38    | 2.45   | 5.61   | model parameters |
+| first unstable slope s_unstable (V/us)   | 3.40    | 2.51   | 5.72   | model |
+| fixed-bias tail for 12 mV at 1 V/us (uA) | 51.9    | 59.9   | 48.3   | model |
+| fixed_bias_ratio                         | 319     | 609    | 131    | model |
+| model error at 0.5 V/us (mV)             | 0.778   | 1.604  | 0.363  | model |
+| transistor error at 0.5 V/us (mV)        | 0.849   | 1.734  | 0.298  | mixed |
+| agreement, difference (mV)               | 0.071   | 0.130  | 0.065  | model and mixed |
+
+S_crit as written, 2 V_T C_comp / (tau kappa C_samp), assumes that the whole
+sampled charge reaches C_comp. With the share f that the pump moves in a
+phase, and with the floor current, which does not respond to VBIAS (the
+adaptive part of the settled tail at 1 V/us over the whole), it comes within
+3 % of the slope at which the swept model first goes unstable, at every
+corner. The loop is stable to 2.5 times the top of the input range at the
+slow corner. The fixed_bias_ratio compares the tail that the same OTA needs
+with a fixed bias and no predictor to trip within 12 mV at 1 V/us, where a
+fixed delay errs most, with the largest settled tail of the adaptive loop.
+
+Records too long for CI run on the model (`make records`, outside CI): the
+block benches run once per corner through the model bench, and the sweeps
+reuse its parameters. They were run on 22 December 2026 on the working tree
+of commit f3ac0f2 (model view, parameters from the extracted blocks), and
+their results are given in the following tables. The settled error is the
+worst of cycles 111 to 120; every case tripped once a cycle, and every drift
+between the last two windows is within 0.031 mV.
+
+| Settled error (mV), typical / slow / fast | 25 kHz | 50 kHz | 100 kHz | 200 kHz |
+|-------------------------------------------|--------|--------|---------|---------|
+| 0.1 V/us | -0.05 / 0.56 / -0.35 | -0.10 / 0.50 / -0.47 | no high dwell | no high dwell |
+| 0.2 V/us | 0.19 / 0.85 / -0.13 | 0.15 / 0.82 / -0.17 | 0.05 / 0.71 / -0.34 | no high dwell |
+| 0.5 V/us | 0.88 / 1.71 / 0.46 | 0.85 / 1.68 / 0.44 | 0.78 / 1.60 / 0.36 | 0.60 / 1.41 / 0.19 |
+| 1 V/us   | 2.01 / 3.14 / 1.44 | 1.99 / 3.11 / 1.41 | 1.92 / 3.03 / 1.34 | 1.76 / 2.87 / 1.20 |
+| 2 V/us   | **121.3 / 254.6** / 3.37 | 4.48 / 6.50 / 3.34 | 4.33 / 5.60 / 3.27 | 4.14 / 5.54 / 3.13 |
+
+At 2 V/us and 25 kHz the model does not settle: it sits in a limit cycle of
+period two, +121 / -113 mV at typical and +255 / -243 mV at slow, with no
+bad cycle; the table gives the worst of its window. The pump's share f is that of a 4.5 us phase in the model bench, and it
+grows with the TRIP-high time, because out1 settles HOLD through about 8 us
+(0.43 of the charge in 4.5 us, 0.91 in the 19.6 us high dwell at 25 kHz).
+S_crit falls as 1/f, from 3.38 to about 1.6 V/us at typical, below 2 V/us.
+Within the input range every record is stable, but with VIN high for 40 us
+(light load) f is near 1: at the slow corner and 1 V/us the model's error
+rings by about -0.7 a cycle before it settles, so S_crit there is only about
+1.2 V/us, against 2.5 V/us at 100 kHz (design notes, section 9.9).
+
+In the converter's timing the model meets both ends of the envelope: at
+200 kHz with equal dwells it gives 0.60 / 1.41 / 0.19 mV at 0.5 V/us and
+1.76 / 2.87 / 1.20 mV at 1 V/us, and with VIN low 0.5 us and high 40 us it
+gives 0.20 / 0.86 / -0.13 mV at 0.2 V/us and 2.03 / 3.17 / 1.46 mV at
+1 V/us (typical / slow / fast). The model's pump moves the same charge
+whatever the TRIP timing, so the heavy-load miss of section 4.2 belongs to the
+transistor pump and not to the loop.
+
+The model's cycle gain against slope (`make records`, figure doc/stability.png)
+falls from about 0.9 at 0.2 V/us through zero near 2 V/us (typical) and
+reaches -1 at 3 to 4 V/us (typical), 2 to 2.8 V/us (slow) and 5.6 to
+8 V/us (fast).
+
 ## 8. Sizing sheet
 
 The sizes follow from the loop and from the kit's mismatch coefficients. The
@@ -199,3 +430,72 @@ tail device (4/2 um) is in weak inversion from the 24 nA floor to about
 is set by the trip condition from VBIAS at VDD, not by the loop. Csamp is
 400 fF with its switches sized with it, so Ron Csamp stays near 2 ns, and Ccomp
 is 1.8 pF split between the rails.
+
+The loop's figures per corner are given in the following table. The tails
+and S_crit come from the model bench of section 4 (parameters from the
+extracted blocks), and the cycle gains from the model records of section 7.
+S_crit with f and the floor is the one to compare with the input range.
+
+| Corner  | Settled tail at 0.2 / 0.5 / 1 V/us (nA) | S_crit as written / with f / with f and floor (V/us) | Cycle gain at 0.2 / 1 V/us | Unstable from (V/us) |
+|---------|-----------------------------------------|------------------------------------------------------|----------------------------|----------------------|
+| typical | 162.7 / 93.3 / 76.9                     | 0.87 / 2.31 / 3.38                                   | 0.93 / 0.48                | 3.40                 |
+| slow    | 98.3 / 64.2 / 57.4                      | 0.53 / 1.41 / 2.45                                   | 0.89 / 0.25                | 2.51                 |
+| fast    | 368.5 / 175.0 / 120.4                   | 1.65 / 4.46 / 5.61                                   | 0.96 / 0.74                | 5.72                 |
+
+Every settled tail, from 57 nA to 369 nA, stays below the 0.82 uA at which the
+current-limit clamp starts (model bench, typical) and far above the 24 nA
+floor, so the tail device stays in weak inversion and the floor carries less
+than half of the tail (42 % at the slow corner, 1 V/us). The cycle gain is nearest 1 at the fast corner and 0.2 V/us
+(0.96), where the loop needs the 120 cycles of the settle bench, and the
+S_crit margin is smallest at the slow corner (2.5 times the top of the input
+range at 100 kHz, less at light load, section 7).
+
+## 9. Layout
+
+The predictor, comparator, bias block and sampler are drawn by one short
+KLayout script each (layout/*.py, `make layout`) from the kit's PCells, with
+no general router. The comparator's PMOS pair is a common centroid, the
+predictor's diode and its five copies are one array of fingers under one gate
+bar with a shorted dummy finger at each end, the bias block's mirror units are
+interleaved, and the high-impedance nodes (VBIAS, the OTA output, the
+predictor's sense node) run between static tracks. The pump and the
+power-down block are not drawn; they are simulated as schematics in every
+figure of this datasheet. Each drawn block is signed off by its own
+configuration (signoff/BLOCK.toml): DRC with the kit's deck, LVS against its
+schematic, and its own row simulated on the extracted netlist at the three
+corners. The layout of the four blocks is shown in the following figure
+(doc/layout.png, made by layout/png.py from the GDS that `make layout`
+writes).
+
+![The four drawn blocks](layout.png)
+
+## 10. Plots
+
+The plots are made by tools/plots.py (`make plots`) from the sign-off run of
+section 4 and the model records of section 7, and doc/layout.png by
+layout/png.py from the GDS of `make layout`.
+
+Trip error per cycle at 1 V/us from VBIAS at either rail (startup bench, mixed
+view: core extracted, pump schematic). Every case is within 12 mV well before
+cycle 60, where the specification's start-up row begins.
+
+![Start-up from either VBIAS rail](startup.png)
+
+Settled trip error at 100 kHz against slope, transistors (settle bench, mixed
+view) and model (records, model view), per corner. The shaded band is the
+stretch limit of 5 mV.
+
+![Settled error against slope](settled_error.png)
+
+Average supply current at 100 kHz against slope (settle bench, mixed view).
+
+![Supply current against slope](supply.png)
+
+The model's small-signal cycle gain of the error against slope (records, model
+view), with S_crit with the share f dotted per corner. The loop is unstable
+where the gain reaches -1; the floor current, which does not respond to
+VBIAS, moves the crossing above S_crit with f (section 7).
+
+![Cycle gain against slope](stability.png)
+
+The four drawn blocks are shown in section 9.
