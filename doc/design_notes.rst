@@ -356,16 +356,23 @@ work-pump2 and is not landed (3.18).
    The trim_loop bench (pump alone, schematic, TRIP held low, HOLD stepped
    by 5 mV from VREF) gave a trim step of 20 to 23 mV with no overshoot
    (0.04 % at most), so the loop behaves as the single integrator it was
-   drawn as: out2's net current on the 0.3 pF trim capacitor through MT's
-   weak-inversion transconductance. It settled within 5 % in 97.5 us (slow),
-   99.3 us (typical) and 109.5 us (fast), against the 100 us of the row
-   trim_settling. The step in which trim rises (HOLD stepped down, MT's
-   current falling) takes about twice as long as the other (45 to 54 us),
-   because MT's transconductance falls with its current. A smaller trim
-   capacitor would speed it in proportion, but it raises the trim step from
-   each steering edge of 3.4 in the same proportion, so it needs the
-   converter-timing runs again. Not changed in this version; the row stands
-   in signoff/pending.
+   drawn as: out2's net current on the trim capacitor through MT's
+   weak-inversion transconductance. With 0.3 pF it settled within 5 % in
+   97.5 us (slow), 99.3 us (typical) and 109.5 us (fast), against the 100 us
+   of the row trim_settling. The step in which trim rises (HOLD stepped
+   down, MT's current falling) takes about twice as long as the other (45 to
+   54 us), because MT's transconductance falls with its current. The trim
+   capacitor is now 0.2 pF. The same bench gives 67.7, 69.3 and 76.3 us with
+   at most 0.17 % of overshoot. A smaller capacitor takes a larger step from
+   each steering edge of 3.4, so the runs that the steering charge moves were
+   repeated at once (signoff sim, 22 December 2026): the offset bench at
+   typical gave the same nulls (-2.46 and +2.04 mV at 3-sigma with TRIP high
+   4 us, against -2.46 and +2.03 mV), the settle bench at typical, 0.5 V/us,
+   +0.871 mV against +0.853 mV, the timing bench at light load -1.58 mV with
+   a drift of -0.67 mV at typical, 1 V/us (against -1.32 and -0.84 mV), and
+   -2.19 mV with a drift of +1.40 mV at fast, 0.2 V/us (against a drift of
+   +1.38 mV). The "against" figures are those of the sign-off run of
+   commit f3ac0f2.
 
 4. Predictor
 ------------

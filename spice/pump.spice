@@ -160,7 +160,7 @@ XNOF2   offlvl  PD      VSS     VSS     sg13_hv_nmos w=0.3u l=0.45u ; minimum sw
 * third of the branch current times that change.
 XMT     out2p   trim    trims   VDD     sg13_hv_pmos w=1u l=10u     ; long, high output resistance
 XMTS    trims   PD      VDD     VDD     sg13_hv_pmos w=0.3u l=1u    ; small charge, low leakage
-XCAZ    trim    VDD     cap_cmim w=14.1u l=14.1u                    ; 0.3 pF, referred to MT's source
+XCAZ    trim    VDD     cap_cmim w=11.5u l=11.5u                    ; 0.2 pF to VDD (MT's source): settles in 80 us, design notes 3.19
 
 * Half-width dummies driven by the pump cascode gates cancel the overlap kick
 * that the dump cascodes give trim at every TRIP edge.
