@@ -7,7 +7,7 @@ CONFIG  := signoff/lookahead.toml
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all settle crossings noise layout png plots model records sequencer flow test unit signoff pending clean
+.PHONY: all settle crossings settle-crossings noise layout png plots model records sequencer flow test unit signoff pending clean
 
 all: settle
 
@@ -32,6 +32,20 @@ crossings: layout
 	grep -H " = " build/crossings/*.log > build/crossings/figures.txt
 	cat build/crossings/figures.txt
 
+# Settle bench of the macro at the crossings that the three corners leave out,
+# at 0.2 and 1 V/us, outside CI, four runs at a time. Results are recorded in
+# doc/design_notes.rst.
+SETTLE_CROSSINGS := slow_hot fast_cold typical_low typical_high
+
+settle-crossings: layout
+	mkdir -p build/crossings
+	for corner in $(SETTLE_CROSSINGS); do for slope in 0.2 1.0; do \
+	  echo $$corner $$slope; done; done \
+	| xargs -P 4 -n 2 sh -c '$(SIGNOFF) sim tools/crossings.toml settle --corner $$0 \
+	    --at slope=$$1 --out build/crossings/settle-$$0-$$1 \
+	    > build/crossings/settle-$$0-$$1.log 2>&1 || echo "failed: $$0 $$1"'
+	grep -H "^settle" build/crossings/settle-*.log
+
 # Input-referred noise of the comparator and predictor at the trip point, from
 # .noise, at each corner and at the ends of the settled tail range
 noise:
@@ -46,24 +60,29 @@ noise:
 # ------------------------------------------------------------------------------
 # Every drawn block is redrawn on each call. KLayout exits 0 when a PCell fails
 # inside a script and still writes a GDS, so its log is checked too and the
-# GDS is kept only from a clean run.
+# GDS is kept only from a clean run. The kit's PCell library writes a
+# preprocessed module under the temporary folder by a fixed name and removes
+# it after loading, so two layout runs at once (the planted-fault builds run
+# side by side) can remove each other's file; each run gets its own folder.
 LAYOUT_CELLS := predictor comparator bias sampler
 KLAYOUT      ?= klayout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 layout:
 	@mkdir -p build/gds
-	@for cell in $(LAYOUT_CELLS); do \
+	@tmp=$$(mktemp -d) || exit 1; \
+	for cell in $(LAYOUT_CELLS); do \
 	  log=build/gds/$$cell.log; \
 	  rm -f build/gds/$$cell.gds build/gds/$$cell.new.gds; \
-	  KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/$$cell.py \
+	  TMPDIR=$$tmp KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/$$cell.py \
 	    -rd out=build/gds/$$cell.new.gds > $$log 2>&1; status=$$?; \
 	  cat $$log; \
 	  if [ $$status -ne 0 ] || grep -q "ERROR" $$log || [ ! -s build/gds/$$cell.new.gds ]; then \
-	    echo "layout of $$cell failed" >&2; rm -f build/gds/$$cell.new.gds; exit 1; \
+	    echo "layout of $$cell failed" >&2; rm -rf build/gds/$$cell.new.gds $$tmp; exit 1; \
 	  fi; \
 	  mv build/gds/$$cell.new.gds build/gds/$$cell.gds; \
-	done
+	done; \
+	rm -rf $$tmp
 
 # Datasheet plots from the last sign-off run and the model records, committed
 # as doc/*.png

@@ -441,6 +441,26 @@ an earlier version, 5.3 with the drawn blocks extracted.
    the 400 fF sampler, the others with the 200 fF one, which they do not
    contain.
 
+5.4 Settle bench at the corner crossings
+   `make settle-crossings` runs the settle bench of the macro (four drawn
+   blocks extracted, pump and power-down block as schematics) at the
+   crossings that the three corners leave out: slow process at 70 C
+   (slow_hot, 3.0 V), fast process at 0 C (fast_cold, 3.6 V), and typical
+   process at 3.0 V and at 3.6 V (27 C), each at 0.2 and 1 V/us. It was run
+   on the working tree of commit 65f0713 on 22 December 2026. Every case
+   tripped once a cycle in its window and settled, and every error is inside
+   the stretch limit, as given in the following table (trip error in mV,
+   drift between the last two windows in mV, average supply in uA).
+
+   ============  ======================  ======================
+   Crossing      0.2 V/us                1 V/us
+   ============  ======================  ======================
+   slow_hot      +0.25, +0.006, 0.51     +3.17, 0.000, 0.47
+   fast_cold     -0.21, -0.018, 0.78     +1.73, +0.006, 0.69
+   typical_low   +0.06, -0.005, 0.55     +2.37, -0.002, 0.50
+   typical_high  +0.17, -0.006, 0.65     +2.18, -0.001, 0.61
+   ============  ======================  ======================
+
 6. Layout
 ---------
 
@@ -521,6 +541,20 @@ the drawn blocks extracted.
    and the trip error moved from +0.97 to +0.85 mV. The rest of the step
    comes from smaller couplings (about 2 fF each to CANCEL and CLAMP in the
    predictor, 0.5 fF to LOAD in the comparator) and stays in signoff/pending.
+
+6.9 A planted-fault build lost a PCell module
+   In the fresh-clone CI run of commit 65f0713 the build of the planted
+   fault bias_ccomp_size (`make layout model` on a patched copy) failed in
+   the comparator script with "FileNotFoundError: /tmp/bondpad_code_pre.py"
+   from the kit's PCell library, while the build of
+   predictor_resistor_bends ran beside it. The library writes each
+   preprocessed PCell module into the temporary folder by a fixed name and
+   removes it once loaded, so two KLayout runs at once can remove each
+   other's file. The same faults check had passed in the run of commit
+   f3ac0f2, and four pairs of side-by-side `make layout` runs did not repeat
+   the failure, so the window is narrow. `make layout` now gives KLayout a
+   temporary folder of its own (TMPDIR) for each call; three pairs of
+   side-by-side runs then passed.
 
 7. Loop convergence at the fast corner
 --------------------------------------

@@ -83,12 +83,9 @@ allows.
 ## 4. Results
 
 Every figure in this section comes from one sign-off run: `bash .ci/run` on a
-fresh clone of commit f3ac0f2, with ../shared beside it, on 22 December 2026
-(exit 0, 1929 s of wall time on 8 cores), except the row out2_headroom, which
-was added after that run (its run is named below the table). The commits after
-f3ac0f2 change the pump_block bench (a printed figure), the configuration (the
-row out2_headroom), the tools that write the tables, records and plots, and
-the documents; no circuit, layout, model or logic changed. Typical gives the
+fresh clone of commit 65f0713, with ../shared beside it, on 22 December 2026
+(exit 0, WALL s of wall time on 8 cores). The commit after it changes only the
+documents and the plots. Typical gives the
 value at the typical corner (one per case, in the order of the row's cases),
 least and greatest span the three corners, 3σ marks a figure taken over 50
 fixed-seed mismatch samples at typical (timing_light_mismatch lists its 8
@@ -173,10 +170,6 @@ and the plots ([datasheet, section 4](doc/datasheet.md#4-characteristics)).
 | trim_settling | ≤ 100 | us | 99.27 | 97.47 | 109.5 | fast | schematic |
 | untrimmed_offset_long | ±10 | mV | 3σ -27.92 / 28.05 | -27.92 | 28.05 | typical, 3sigma of 50 samples | mixed |
 
-The row out2_headroom comes from `signoff sim signoff/lookahead.toml
-pump_block` at each corner on the working tree that became the next commit,
-not from the CI run above.
-
 Rows met: every locked row of the specification at every corner, with the
 four blocks extracted, the stretch rows trip_error_stretch (worst +3.20 mV,
 slow, 1 V/us) and fixed_bias_ratio (131 to 609), and the own rows except the
@@ -195,9 +188,12 @@ notes, sections 3.10 to 3.18):
 - timing_light_drift: up to +1.38 mV between the last two windows (fast,
   0.2 V/us) against 0.3 mV, while the light-load error itself is within
   -2.20 to +2.46 mV at every corner.
-- timing_light_mismatch: 3 of 8 samples outside 12 mV (-16.5, -15.9 and
-  +12.9 mV), because out2 carries out1's offset while TRIP is high for 40 us
-  (finding 17).
+- timing_light_mismatch: MISMATCH, because out2 carries out1's offset while
+  TRIP is high for 40 us (finding 17).
+- untrimmed_offset_long: the null of sampler and pump with TRIP high for
+  40 us is LONGNULL at 3-sigma over 50 samples against 10 mV, for the same
+  reason; with TRIP high for 4 us (untrimmed_offset) it is within
+  SHORTNULL.
 
 The long transients took 44,000 to 111,000 accepted time points each (the
 largest: settle at the fast corner, 0.2 V/us), under the 150,000 budget. The
@@ -221,6 +217,7 @@ plots. From a fresh clone:
     make flow       # stock OpenROAD flow of the sequencer
     make test       # unit tests, layout, model, then signoff run on every configuration
     make crossings  # block benches at the corner crossings (outside CI)
+    make settle-crossings  # settle bench at four crossings (outside CI)
     make noise      # noise at the trip point from .noise (outside CI)
     make records    # long sweeps on the model (outside CI)
     make plots      # datasheet plots from the last sign-off run

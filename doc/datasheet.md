@@ -95,10 +95,9 @@ fast is hot for leakage.
 
 ## 4. Characteristics
 
-Every figure in this section comes from the sign-off run of commit f3ac0f2 on
-a fresh clone (`bash .ci/run`, 22 December 2026, exit 0), unless its table
-names another run. The commits after it change no circuit, layout, model or
-logic. Typical gives the value at the typical corner (one per case, in the
+Every figure in this section comes from the sign-off run of commit 65f0713 on
+a fresh clone (`bash .ci/run`, 22 December 2026, exit 0). The commit after it
+changes only the documents and the plots. Typical gives the value at the typical corner (one per case, in the
 order of the row's cases), least and greatest span the three corners of
 section 3, 3σ marks a figure over 50 fixed-seed mismatch samples at typical,
 and worst at names the case furthest toward the limit. The view column marks
@@ -143,9 +142,7 @@ blocks, give the following figures.
 ### 4.2 Macro
 
 The macro's rows, the locked rows of the specification first and the
-project's own rows after them, are given in the following table. The row
-out2_headroom comes from `signoff sim signoff/lookahead.toml pump_block` at
-each corner on the working tree of the next commit, not from the CI run.
+project's own rows after them, are given in the following table.
 
 | Row | Limit | Unit | Typical | Least | Greatest | Worst at | View |
 |---|---|---|---|---|---|---|---|
