@@ -149,11 +149,13 @@ name the run that made them. All runs so far are on the schematic.
    take the time, so the default solver is kept. Each long run therefore
    costs about 10 ms a time point on one thread, and the 21 long runs of
    the settle, startup and wakeup benches alone take about 35 minutes on
-   8 cores. The whole CI took 3819 s on the fresh clone of commit c724963
-   and 1929 s on that of commit f3ac0f2 on another machine of the same
-   size, with the same benches and no change to any circuit, so the time
-   depends on the machine as much as on the decks; both are over the
-   30-minute aim.
+   8 cores. The whole CI took 3819 s on the fresh clone of commit c724963,
+   and on another machine of the same size 1929 s on that of commit f3ac0f2
+   (the same benches, no change to any circuit) and 2644 s on that of
+   commit 3925525 (one more short bench, trim_loop, and 100 more offset
+   transients).
+   The time depends on the machine and on what else runs on it as much as
+   on the decks; every one of these is over the 30-minute aim.
 
 3. Pump and sampler
 -------------------

@@ -28,7 +28,7 @@ predictor's falling-edge clamp draws its current through RESET, and the
 comparator mirrors it onto its OTA output and first stage, so the comparator
 is back to idle about 100 ns after VIN falls at any tail current. The pump's
 charge per cycle still depends on how long VIN stays high or low, which the
-converter-timing rows show (section 3). The predictor, comparator,
+converter-timing rows show (section 4). The predictor, comparator,
 bias block and sampler are drawn by the scripts in layout/ (doc/layout.png),
 and every macro bench simulates their extracted netlists. Design failures and
 their fixes are kept in doc/design_notes.rst, and the review of the plan in
@@ -83,8 +83,8 @@ allows.
 ## 4. Results
 
 Every figure in this section comes from one sign-off run: `bash .ci/run` on a
-fresh clone of commit 65f0713, with ../shared beside it, on 22 December 2026
-(exit 0, WALL s of wall time on 8 cores). The commit after it changes only the
+fresh clone of commit 3925525, with ../shared beside it, on 22 December 2026
+(exit 0, 2644 s of wall time on 8 cores). The commit after it changes only the
 documents and the plots. Typical gives the
 value at the typical corner (one per case, in the order of the row's cases),
 least and greatest span the three corners, 3σ marks a figure taken over 50
@@ -96,7 +96,8 @@ The view column tells what was simulated. "extracted" is a bench of drawn
 blocks alone, from their extracted layouts. "mixed" is a bench that also holds
 the pump or the power-down block: the drawn blocks in it (predictor,
 comparator, bias block, sampler) are extracted and the pump and power-down
-block are their schematics, which are not drawn. "model" is the Verilog-A
+block are their schematics, which are not drawn. "schematic" is a bench of
+the pump alone. "model" is the Verilog-A
 model with parameters from the block benches of the same run (extracted where
 drawn), "RTL" is logic simulation of the sequencer in Icarus and "routed" is
 its layout from the stock OpenROAD flow.
@@ -129,20 +130,20 @@ and the plots ([datasheet, section 4](doc/datasheet.md#4-characteristics)).
 |---|---|---|---|---|---|---|---|
 | function_typical | ≤ 0 | cycles | 0 | 0 | 0 | typical slope=0.5 | mixed |
 | function | ≤ 0 | cycles | 0 / 0 | 0 | 0 | typical slope=0.2 | mixed |
-| trip_error_typical | ±5 | mV | 0.8528 | 0.8528 | 0.8528 | typical slope=0.5 | mixed |
-| trip_error | ±12 | mV | 0.025 / 2.109 | -0.9434 | 3.204 | slow slope=1.0 | mixed |
-| trip_error_stretch | ±5 (stretch) | mV | 0.025 / 2.109 | -0.9434 | 3.204 | slow slope=1.0 | mixed |
-| untrimmed_offset | ±10 | mV | 3σ -2.46 / 2.035 | -2.46 | 2.035 | typical, 3sigma of 50 samples | mixed |
-| startup_error | ±12 | mV | 2.203 / 2.142 | 1.469 | 3.512 | slow rail=1 | mixed |
-| stability | ≤ 3 | mV | 0.0259 / 0.0478 | 0.0259 | 0.2246 | slow rail=1 | mixed |
+| trip_error_typical | ±5 | mV | 0.871 | 0.871 | 0.871 | typical slope=0.5 | mixed |
+| trip_error | ±12 | mV | 0.0496 / 2.132 | -0.9245 | 3.242 | slow slope=1.0 | mixed |
+| trip_error_stretch | ±5 (stretch) | mV | 0.0496 / 2.132 | -0.9245 | 3.242 | slow slope=1.0 | mixed |
+| untrimmed_offset | ±10 | mV | 3σ -2.459 / 2.037 | -2.459 | 2.037 | typical, 3sigma of 50 samples | mixed |
+| startup_error | ±12 | mV | 2.232 / 2.139 | 1.442 | 3.349 | slow rail=0 | mixed |
+| stability | ≤ 3 | mV | 0.0323 / 0.0178 | 0.0178 | 0.1212 | slow rail=1 | mixed |
 | pump_stability | ≥ 45 | deg | 72.26 | 72.03 | 72.46 | fast | mixed |
 | wakeup_first_trip | ≥ 1 |  | 1 | 1 | 1 | typical temp=70 | mixed |
-| wakeup_error | ±12 | mV | 0.6309 | 0.0509 | 1.28 | slow temp=70 | mixed |
-| supply_current | ≤ 1.5 | uA | 0.592 / 0.5545 / 0.5451 | 0.5451 | 0.592 | typical slope=0.2 | mixed |
+| wakeup_error | ±12 | mV | 0.6838 | 0.0805 | 1.318 | slow temp=70 | mixed |
+| supply_current | ≤ 1.5 | uA | 0.5919 / 0.5545 / 0.5451 | 0.5451 | 0.5919 | typical slope=0.2 | mixed |
 | powerdown_current | ≤ 50 | nA | - | 47.64 | 47.64 | fast | mixed |
-| model_agreement | ≤ 3 | mV | 0.07107 | 0.06532 | 0.1299 | slow | model and mixed |
+| model_agreement | ≤ 3 | mV | 0.09262 | 0.05561 | 0.1292 | slow | model and mixed |
 | loop_stability_model | ≥ 1 | V/us | 3.4 | 2.511 | 5.718 | slow | model |
-| fixed_bias_ratio | ≥ 10 (stretch) |  | 319 | 131 | 608.8 | fast | model |
+| fixed_bias_ratio | ≥ 10 (stretch) |  | 319 | 131 | 609.1 | fast | model |
 | sequencer_bench | ≤ 0 |  | 0 | 0 | 0 | typical | RTL |
 | sequencer_reset | ≤ 0 |  | 0 | 0 | 0 | typical | RTL |
 | flow_setup_slack | ≥ 0 | ns | 59.48 | 59.48 | 59.48 | typical | routed |
@@ -153,51 +154,52 @@ and the plots ([datasheet, section 4](doc/datasheet.md#4-characteristics)).
 | comparator_threshold | ≤ 1 | V | 0.577 | 0.4851 | 0.6458 | slow | extracted |
 | predictor_advance | 450 to 550 | ns | 524.8 | 524.8 | 524.8 | typical slope=0.5 | extracted |
 | pump_branch_current | ≤ 5 | nA | 2.251 | 2.228 | 2.285 | fast | mixed |
-| wakeup_release_high | ±12 | mV | -1.42 | -1.912 | 0.2713 | fast high=1 slope=0.2 temp=70 | mixed |
-| settle_drift | ±0.3 | mV | -0.0053 / 0.0013 / -0.001 | -0.0053 | 0.1554 | fast slope=0.5 | mixed |
+| wakeup_release_high | ±12 | mV | -1.414 | -1.915 | 0.2784 | fast high=1 slope=0.2 temp=70 | mixed |
+| settle_drift | ±0.3 | mV | -0.0048 / -0.0004 / 0 | -0.0048 | 0.143 | fast slope=0.5 | mixed |
 | startup_function | ≤ 0 | cycles | 0 / 0 | 0 | 0 | typical rail=0 | mixed |
 | wakeup_function | ≤ 0 | cycles | 0 | 0 | 0 | typical temp=70 | mixed |
+| out2_headroom | ≥ 0.1 | V | 0.1519 | 0.1312 | 0.1822 | slow | mixed |
+| trim_overshoot | ≤ 5 | % | 0.1718 | 0 | 0.1718 | typical | schematic |
+| trim_settling | ≤ 100 | us | 69.34 | 67.68 | 76.29 | fast | schematic |
 | clamp_overshoot | ≤ 10 | mV | 0 | 0 | 0 | typical | extracted |
-| timing_heavy_error | ±12 | mV | -154.2 / -313.8 | -313.8 | -71.67 | typical light=0 slope=1.0 | mixed |
+| timing_heavy_error | ±12 | mV | -154.1 / -312.9 | -312.9 | -71.72 | typical light=0 slope=1.0 | mixed |
 | timing_heavy_function | ≤ 0 | cycles | 0 / 0 | 0 | 0 | typical light=0 slope=0.5 | mixed |
-| timing_heavy_drift | ±0.3 | mV | -17.97 / -46.56 | -46.56 | -4.775 | typical light=0 slope=1.0 | mixed |
-| timing_light_error | ±12 | mV | 0.4433 / -1.317 | -2.202 | 2.459 | slow light=1 slope=1.0 | mixed |
+| timing_heavy_drift | ±0.3 | mV | -18.01 / -46.49 | -46.49 | -4.688 | typical light=0 slope=1.0 | mixed |
+| timing_light_error | ±12 | mV | 0.5044 / -1.579 | -2.185 | 2.493 | slow light=1 slope=1.0 | mixed |
 | timing_light_function | ≤ 0 | cycles | 0 / 0 | 0 | 0 | typical light=1 slope=0.2 | mixed |
-| timing_light_drift | ±0.3 | mV | -0.777 / -0.8388 | -0.8388 | 1.381 | fast light=1 slope=0.2 | mixed |
-| timing_light_mismatch | ±12 | mV | -8.952 / -4.375 / -16.51 / 3.402 / -15.86 / -0.4139 / -2.75 / 12.93 | -16.51 | 12.93 | typical light=1 slope=1.0 sample 3 | mixed |
-| out2_headroom | ≥ 0.1 | V | 0.1519 | 0.1313 | 0.1822 | slow | mixed |
-| trim_overshoot | ≤ 5 | % | 0.03436 | 0 | 0.03525 | slow | schematic |
-| trim_settling | ≤ 100 | us | 99.27 | 97.47 | 109.5 | fast | schematic |
-| untrimmed_offset_long | ±10 | mV | 3σ -27.92 / 28.05 | -27.92 | 28.05 | typical, 3sigma of 50 samples | mixed |
+| timing_light_drift | ±0.3 | mV | -0.7504 / -0.669 | -0.7504 | 1.399 | fast light=1 slope=0.2 | mixed |
+| timing_light_mismatch | ±12 | mV | -9.185 / -4.532 / -17.08 / 1.937 / -16.02 / -1.163 / -3.277 / 11.88 | -17.08 | 11.88 | typical light=1 slope=1.0 sample 3 | mixed |
+| untrimmed_offset_long | ±10 | mV | 3σ -27.9 / 28.06 | -27.9 | 28.06 | typical, 3sigma of 50 samples | mixed |
 
 Rows met: every locked row of the specification at every corner, with the
-four blocks extracted, the stretch rows trip_error_stretch (worst +3.20 mV,
+four blocks extracted, the stretch rows trip_error_stretch (worst +3.24 mV,
 slow, 1 V/us) and fixed_bias_ratio (131 to 609), and the own rows except the
-converter-timing rows below. The settled trip error stays within -0.94 to
-+3.20 mV over every corner and slope.
+converter-timing rows and untrimmed_offset_long below. The settled trip error
+stays within -0.92 to +3.24 mV over every corner and slope.
 
 Rows missed, each in signoff/pending after three recorded attempts (design
 notes, sections 3.10 to 3.18):
 
-- timing_heavy_error: -71.7 to -313.8 mV at 200 kHz (typical, 1 V/us worst),
-  and timing_heavy_drift (-4.8 to -46.6 mV, still moving). The pump's charge
+- timing_heavy_error: -71.7 to -312.9 mV at 200 kHz (typical, 1 V/us worst),
+  and timing_heavy_drift (-4.7 to -46.5 mV, still moving). The pump's charge
   per cycle depends on the TRIP-high and TRIP-low times (design review,
-  findings 17 and 23). The model, whose pump has no such dependence, settles
-  within 3 mV in the same case (datasheet, section 7), so the miss is the
-  transistor pump's.
-- timing_light_drift: up to +1.38 mV between the last two windows (fast,
+  findings 17 and 23). The model, whose pump's null does not move with the
+  TRIP timing, settles within 3 mV in the same case (datasheet, section 7),
+  so the miss is the transistor pump's.
+- timing_light_drift: up to +1.40 mV between the last two windows (fast,
   0.2 V/us) against 0.3 mV, while the light-load error itself is within
-  -2.20 to +2.46 mV at every corner.
-- timing_light_mismatch: MISMATCH, because out2 carries out1's offset while
+  -2.19 to +2.49 mV at every corner.
+- timing_light_mismatch: 2 of 8 samples outside 12 mV (-17.1 and -16.0 mV),
+  because out2 carries out1's offset while
   TRIP is high for 40 us (finding 17).
 - untrimmed_offset_long: the null of sampler and pump with TRIP high for
-  40 us is LONGNULL at 3-sigma over 50 samples against 10 mV, for the same
+  40 us is -27.9 and +28.1 mV at 3-sigma over 50 samples against 10 mV, for the same
   reason; with TRIP high for 4 us (untrimmed_offset) it is within
-  SHORTNULL.
+  -2.46 and +2.04 mV.
 
-The long transients took 44,000 to 111,000 accepted time points each (the
+The long transients took 44,456 to 110,714 accepted time points each (the
 largest: settle at the fast corner, 0.2 V/us), under the 150,000 budget. The
-whole CI took 1929 s, over the 30-minute aim, which stays a benchmark and not a
+whole CI took 2644 s, over the 30-minute aim, which stays a benchmark and not a
 gate. The [datasheet](doc/datasheet.md) presents the same figures by view,
 with the model, the noise estimate, the sequencer, the sizing sheet and the
 plots.

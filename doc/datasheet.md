@@ -95,7 +95,7 @@ fast is hot for leakage.
 
 ## 4. Characteristics
 
-Every figure in this section comes from the sign-off run of commit 65f0713 on
+Every figure in this section comes from the sign-off run of commit 3925525 on
 a fresh clone (`bash .ci/run`, 22 December 2026, exit 0). The commit after it
 changes only the documents and the plots. Typical gives the value at the typical corner (one per case, in the
 order of the row's cases), least and greatest span the three corners of
@@ -103,8 +103,8 @@ section 3, 3σ marks a figure over 50 fixed-seed mismatch samples at typical,
 and worst at names the case furthest toward the limit. The view column marks
 each figure: extracted (drawn blocks alone, from their extracted layouts),
 mixed (the drawn blocks extracted, with the pump and power-down block as
-schematics, which are not drawn), model (section 7), RTL and routed (section
-6). The tables were written by tools/results_table.py from the run's values.
+schematics, which are not drawn), schematic (the pump alone), model
+(section 7), RTL and routed (section 6). The tables were written by tools/results_table.py from the run's values.
 
 ### 4.1 Drawn blocks, extracted
 
@@ -148,45 +148,49 @@ project's own rows after them, are given in the following table.
 |---|---|---|---|---|---|---|---|
 | function_typical | ≤ 0 | cycles | 0 | 0 | 0 | typical slope=0.5 | mixed |
 | function | ≤ 0 | cycles | 0 / 0 | 0 | 0 | typical slope=0.2 | mixed |
-| trip_error_typical | ±5 | mV | 0.8528 | 0.8528 | 0.8528 | typical slope=0.5 | mixed |
-| trip_error | ±12 | mV | 0.025 / 2.109 | -0.9434 | 3.204 | slow slope=1.0 | mixed |
-| trip_error_stretch | ±5 (stretch) | mV | 0.025 / 2.109 | -0.9434 | 3.204 | slow slope=1.0 | mixed |
-| untrimmed_offset | ±10 | mV | 3σ -2.46 / 2.035 | -2.46 | 2.035 | typical, 3sigma of 50 samples | mixed |
-| startup_error | ±12 | mV | 2.203 / 2.142 | 1.469 | 3.512 | slow rail=1 | mixed |
-| stability | ≤ 3 | mV | 0.0259 / 0.0478 | 0.0259 | 0.2246 | slow rail=1 | mixed |
+| trip_error_typical | ±5 | mV | 0.871 | 0.871 | 0.871 | typical slope=0.5 | mixed |
+| trip_error | ±12 | mV | 0.0496 / 2.132 | -0.9245 | 3.242 | slow slope=1.0 | mixed |
+| trip_error_stretch | ±5 (stretch) | mV | 0.0496 / 2.132 | -0.9245 | 3.242 | slow slope=1.0 | mixed |
+| untrimmed_offset | ±10 | mV | 3σ -2.459 / 2.037 | -2.459 | 2.037 | typical, 3sigma of 50 samples | mixed |
+| startup_error | ±12 | mV | 2.232 / 2.139 | 1.442 | 3.349 | slow rail=0 | mixed |
+| stability | ≤ 3 | mV | 0.0323 / 0.0178 | 0.0178 | 0.1212 | slow rail=1 | mixed |
 | pump_stability | ≥ 45 | deg | 72.26 | 72.03 | 72.46 | fast | mixed |
 | wakeup_first_trip | ≥ 1 |  | 1 | 1 | 1 | typical temp=70 | mixed |
-| wakeup_error | ±12 | mV | 0.6309 | 0.0509 | 1.28 | slow temp=70 | mixed |
-| supply_current | ≤ 1.5 | uA | 0.592 / 0.5545 / 0.5451 | 0.5451 | 0.592 | typical slope=0.2 | mixed |
+| wakeup_error | ±12 | mV | 0.6838 | 0.0805 | 1.318 | slow temp=70 | mixed |
+| supply_current | ≤ 1.5 | uA | 0.5919 / 0.5545 / 0.5451 | 0.5451 | 0.5919 | typical slope=0.2 | mixed |
 | powerdown_current | ≤ 50 | nA | - | 47.64 | 47.64 | fast | mixed |
 | pump_branch_current | ≤ 5 | nA | 2.251 | 2.228 | 2.285 | fast | mixed |
-| wakeup_release_high | ±12 | mV | -1.42 | -1.912 | 0.2713 | fast high=1 slope=0.2 temp=70 | mixed |
-| settle_drift | ±0.3 | mV | -0.0053 / 0.0013 / -0.001 | -0.0053 | 0.1554 | fast slope=0.5 | mixed |
+| wakeup_release_high | ±12 | mV | -1.414 | -1.915 | 0.2784 | fast high=1 slope=0.2 temp=70 | mixed |
+| settle_drift | ±0.3 | mV | -0.0048 / -0.0004 / 0 | -0.0048 | 0.143 | fast slope=0.5 | mixed |
 | startup_function | ≤ 0 | cycles | 0 / 0 | 0 | 0 | typical rail=0 | mixed |
 | wakeup_function | ≤ 0 | cycles | 0 | 0 | 0 | typical temp=70 | mixed |
-| timing_heavy_error | ±12 | mV | -154.2 / -313.8 | -313.8 | -71.67 | typical light=0 slope=1.0 | mixed |
+| out2_headroom | ≥ 0.1 | V | 0.1519 | 0.1312 | 0.1822 | slow | mixed |
+| trim_overshoot | ≤ 5 | % | 0.1718 | 0 | 0.1718 | typical | schematic |
+| trim_settling | ≤ 100 | us | 69.34 | 67.68 | 76.29 | fast | schematic |
+| timing_heavy_error | ±12 | mV | -154.1 / -312.9 | -312.9 | -71.72 | typical light=0 slope=1.0 | mixed |
 | timing_heavy_function | ≤ 0 | cycles | 0 / 0 | 0 | 0 | typical light=0 slope=0.5 | mixed |
-| timing_heavy_drift | ±0.3 | mV | -17.97 / -46.56 | -46.56 | -4.775 | typical light=0 slope=1.0 | mixed |
-| timing_light_error | ±12 | mV | 0.4433 / -1.317 | -2.202 | 2.459 | slow light=1 slope=1.0 | mixed |
+| timing_heavy_drift | ±0.3 | mV | -18.01 / -46.49 | -46.49 | -4.688 | typical light=0 slope=1.0 | mixed |
+| timing_light_error | ±12 | mV | 0.5044 / -1.579 | -2.185 | 2.493 | slow light=1 slope=1.0 | mixed |
 | timing_light_function | ≤ 0 | cycles | 0 / 0 | 0 | 0 | typical light=1 slope=0.2 | mixed |
-| timing_light_drift | ±0.3 | mV | -0.777 / -0.8388 | -0.8388 | 1.381 | fast light=1 slope=0.2 | mixed |
-| timing_light_mismatch | ±12 | mV | -8.952 / -4.375 / -16.51 / 3.402 / -15.86 / -0.4139 / -2.75 / 12.93 | -16.51 | 12.93 | typical light=1 slope=1.0 sample 3 | mixed |
-| out2_headroom | ≥ 0.1 | V | 0.1519 | 0.1313 | 0.1822 | slow | mixed |
-| trim_overshoot | ≤ 5 | % | 0.03436 | 0 | 0.03525 | slow | schematic |
-| trim_settling | ≤ 100 | us | 99.27 | 97.47 | 109.5 | fast | schematic |
-| untrimmed_offset_long | ±10 | mV | 3σ -27.92 / 28.05 | -27.92 | 28.05 | typical, 3sigma of 50 samples | mixed |
+| timing_light_drift | ±0.3 | mV | -0.7504 / -0.669 | -0.7504 | 1.399 | fast light=1 slope=0.2 | mixed |
+| timing_light_mismatch | ±12 | mV | -9.185 / -4.532 / -17.08 / 1.937 / -16.02 / -1.163 / -3.277 / 11.88 | -17.08 | 11.88 | typical light=1 slope=1.0 sample 3 | mixed |
+| untrimmed_offset_long | ±10 | mV | 3σ -27.9 / 28.06 | -27.9 | 28.06 | typical, 3sigma of 50 samples | mixed |
 
-The settled trip error at 100 kHz stays within -0.94 to +3.20 mV over every
+The settled trip error at 100 kHz stays within -0.92 to +3.24 mV over every
 corner and slope, which meets the stretch row of 5 mV as well. The
 converter-timing rows at heavy load (200 kHz) miss by far, -71.7 to
--313.8 mV, and are still moving; the light-load error itself is met at every
-corner (-2.20 to +2.46 mV), but its drift reaches +1.38 mV (fast, 0.2 V/us)
-against 0.3 mV, and 3 of its 8 mismatch samples fall outside 12 mV. Each of
-these rows stands in signoff/pending after three recorded attempts (design
-notes, sections 3.10 to 3.18): the pump's charge per cycle depends on the
-TRIP-high and TRIP-low times (design review, findings 17 and 23). The macro
-is therefore specified for the 100 kHz timing of the specification's rows
-and for light load at its mean error; it is not yet fit for heavy load.
+-312.9 mV, and are still moving. At light load the error itself is met at
+every corner (-2.19 to +2.49 mV), but its drift reaches +1.40 mV (fast,
+0.2 V/us) against 0.3 mV, 2 of its 8 mismatch samples fall outside 12 mV
+(-17.1 and -16.0 mV), and the null of sampler and pump with TRIP high for
+40 us spreads to -27.9 and +28.1 mV at 3-sigma (untrimmed_offset_long)
+against -2.46 and +2.04 mV with TRIP high for 4 us. Each of these rows stands
+in signoff/pending after three recorded attempts (design notes, sections 3.10
+to 3.18): the pump's charge per cycle depends on the TRIP-high and TRIP-low
+times (design review, findings 17 and 23). The macro is therefore specified
+for the 100 kHz timing of the specification's rows; at light load it meets
+12 mV without mismatch but not over mismatch, and it is not fit for heavy
+load.
 
 ### 4.3 Model
 
@@ -195,9 +199,9 @@ of its figures.
 
 | Row | Limit | Unit | Typical | Least | Greatest | Worst at | View |
 |---|---|---|---|---|---|---|---|
+| model_agreement | ≤ 3 | mV | 0.09262 | 0.05561 | 0.1292 | slow | model and mixed |
 | loop_stability_model | ≥ 1 | V/us | 3.4 | 2.511 | 5.718 | slow | model |
-| fixed_bias_ratio | ≥ 10 (stretch) |  | 319 | 131 | 608.8 | fast | model |
-| model_agreement | ≤ 3 | mV | 0.07107 | 0.06532 | 0.1299 | slow | model and mixed |
+| fixed_bias_ratio | ≥ 10 (stretch) |  | 319 | 131 | 609.1 | fast | model |
 
 ### 4.4 Wake-up sequencer
 
@@ -214,9 +218,11 @@ it.
 
 ### 4.5 Run cost
 
-The long transients of the run took 44,440 to 110,717 accepted time points
+The long transients of the run took 44,456 to 110,714 accepted time points
 each (largest: settle at the fast corner, 0.2 V/us), under the budget of
-150,000. The whole CI took 1929 s on 8 cores, over the 30-minute aim.
+150,000. The whole CI took 2644 s on 8 cores, over the 30-minute aim. The
+same CI took 1929 s for commit f3ac0f2, whose circuits differ only in the trim
+capacitor; the cause of the difference was not looked into.
 
 ## 5. Noise
 
@@ -326,11 +332,11 @@ bench then runs the model at 0.2, 0.5 and 1 V/us, sweeps the slope up to the
 first instability of the loop, and compares it with S_crit = 2 V_T C_comp /
 (tau kappa C_samp) (thesis, section 2.4) as written and divided by the
 transfer share f. The `agreement` bench starts the transistors (extracted
-blocks) where the model settled at 0.5 V/us and compares the settled errors.
+blocks, schematic pump) where the model settled at 0.5 V/us and compares the settled errors.
 
 The parameters and figures of the model bench (run of section 4) are given in
 the following table. The settled tail is the model's at 0.2 V/us, the
-largest of the three slopes.
+largest of the tails at the three slopes.
 
 | Figure                                   | Typical | Slow   | Fast   | View  |
 |------------------------------------------|---------|--------|--------|-------|
@@ -348,17 +354,17 @@ largest of the three slopes.
 | first unstable slope s_unstable (V/us)   | 3.40    | 2.51   | 5.72   | model |
 | fixed-bias tail for 12 mV at 1 V/us (uA) | 51.9    | 59.9   | 48.3   | model |
 | fixed_bias_ratio                         | 319     | 609    | 131    | model |
-| model error at 0.5 V/us (mV)             | 0.778   | 1.604  | 0.363  | model |
-| transistor error at 0.5 V/us (mV)        | 0.849   | 1.734  | 0.298  | mixed |
-| agreement, difference (mV)               | 0.071   | 0.130  | 0.065  | model and mixed |
+| model error at 0.5 V/us (mV)             | 0.778   | 1.647  | 0.363  | model |
+| transistor error at 0.5 V/us (mV)        | 0.871   | 1.777  | 0.308  | mixed |
+| agreement, difference (mV)               | 0.093   | 0.129  | 0.056  | model and mixed |
 
 S_crit as written, 2 V_T C_comp / (tau kappa C_samp), assumes that the whole
 sampled charge reaches C_comp. With the share f that the pump moves in a
 phase, and with the floor current, which does not respond to VBIAS (the
 adaptive part of the settled tail at 1 V/us over the whole), it comes within
 3 % of the slope at which the swept model first goes unstable, at every
-corner. The loop is stable to 2.5 times the top of the input range at the
-slow corner. The fixed_bias_ratio compares the tail that the same OTA needs
+corner. At 100 kHz the loop is stable to 2.5 times the top of the input
+range at the slow corner. The fixed_bias_ratio compares the tail that the same OTA needs
 with a fixed bias and no predictor to trip within 12 mV at 1 V/us, where a
 fixed delay errs most, with the largest settled tail of the adaptive loop.
 
@@ -380,8 +386,9 @@ between the last two windows is within 0.031 mV.
 
 At 2 V/us and 25 kHz the model does not settle: it sits in a limit cycle of
 period two, +121 / -113 mV at typical and +255 / -243 mV at slow, with no
-bad cycle; the table gives the worst of its window. The pump's share f is that of a 4.5 us phase in the model bench, and it
-grows with the TRIP-high time, because out1 settles HOLD through about 8 us
+bad cycle; the table gives the worst of its window. The pump's share f is
+that of a 4.5 us phase in the model bench, and it grows with the TRIP-high
+time, because out1 settles HOLD through about 8 us
 (0.43 of the charge in 4.5 us, 0.91 in the 19.6 us high dwell at 25 kHz).
 S_crit falls as 1/f, from 3.38 to about 1.6 V/us at typical, below 2 V/us.
 Within the input range every record is stable, but with VIN high for 40 us
@@ -393,9 +400,11 @@ In the converter's timing the model meets both ends of the envelope: at
 200 kHz with equal dwells it gives 0.60 / 1.41 / 0.19 mV at 0.5 V/us and
 1.76 / 2.87 / 1.20 mV at 1 V/us, and with VIN low 0.5 us and high 40 us it
 gives 0.20 / 0.86 / -0.13 mV at 0.2 V/us and 2.03 / 3.17 / 1.46 mV at
-1 V/us (typical / slow / fast). The model's pump moves the same charge
-whatever the TRIP timing, so the heavy-load miss of section 4.2 belongs to the
-transistor pump and not to the loop.
+1 V/us (typical / slow / fast). The model's pump has no trim node and no
+cascode bias lines, so its null does not move with the TRIP timing (design
+review, findings 17 and 23), although its share f does. The heavy-load miss
+of section 4.2 therefore belongs to the transistor pump's null and not to the
+loop's dynamics.
 
 The model's cycle gain against slope (`make records`, figure doc/stability.png)
 falls from about 0.9 at 0.2 V/us through zero near 2 V/us (typical) and
