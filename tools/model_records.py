@@ -96,8 +96,9 @@ def record_corner(folder, corner):
 def sweep_corner(folder, corner):
     """Small-signal cycle gain of the error at each sweep slope.
 
-    VBIAS starts SWEEP_KICK_V / slope above the delay-matched value, which
-    puts about 20 mV of late error on the first cycles at every slope. The gain
+    VBIAS starts SWEEP_KICK_V / slope above the delay-matched value, so the
+    first errors are a few millivolts at 0.2 V/us and a few tens at the top
+    of the sweep, off the settled error. The gain
     is the least-squares ratio of successive errors, taken about the mean of
     the last 10 cycles, over cycles 2 to SWEEP_FIT + 1, before an unstable loop
     reaches its limit cycle.
