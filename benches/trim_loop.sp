@@ -57,7 +57,8 @@ meas tran d1 find v(xdn.xp.trim) at=400u
 meas tran dmax max v(xdn.xp.trim) from={tstep} to=400u
 meas tran dmin min v(xdn.xp.trim) from={tstep} to=400u
 
-* settled: the end moved no more than 1 % of the step over the last 50 us
+* how far the end still moved over the last 50 us, in percent of the step
+* (printed as trim_end_drift_pct; no row judges it)
 meas tran u2 find v(xup.xp.trim) at=350u
 meas tran d2 find v(xdn.xp.trim) at=350u
 

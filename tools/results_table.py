@@ -5,6 +5,7 @@
 
 import argparse
 import csv
+import functools
 import sys
 import tomllib
 from collections import defaultdict
@@ -57,6 +58,7 @@ HEADER = ["| Row | Limit | Unit | Typical | Least | Greatest | Worst at | View |
           "|---|---|---|---|---|---|---|---|"]
 
 
+@functools.lru_cache(maxsize=None)
 def bench_cells(spec_folder, bench):
     """Subcircuits that a bench's first run simulated (its cells.spice)."""
     runs = sorted(path for path in (spec_folder / bench).glob("*/cells.spice"))
@@ -82,14 +84,16 @@ def table(rows, values, drawn=frozenset(), spec_folder=None):
 
         worst = max(entries, key=lambda entry: distance(entry[1]))
         bench = spec["figure"].split(".")[0]
-        # In a configuration with drawn cells, sign-off names a bench that
-        # also holds an undrawn cell (the pump, the power-down block)
-        # "schematic"; its drawn cells are still extracted, so it is "mixed".
-        local = VIEWS
-        if drawn and bench not in BENCH_VIEWS and bench_cells(spec_folder, bench) & drawn:
-            local = dict(VIEWS, schematic="mixed")
-        views = [BENCH_VIEWS[bench]] if bench in BENCH_VIEWS else \
-            sorted({local.get(view, view) for _, _, view in entries})
+        if bench in BENCH_VIEWS:
+            views = [BENCH_VIEWS[bench]]
+        else:
+            # In a configuration with drawn cells, sign-off names a bench that
+            # also holds an undrawn cell (the pump, the power-down block)
+            # "schematic"; its drawn cells are still extracted, so it is "mixed".
+            local = VIEWS
+            if drawn and bench_cells(spec_folder, bench) & drawn:
+                local = dict(VIEWS, schematic="mixed")
+            views = sorted({local.get(view, view) for _, _, view in entries})
         sampled = any("sigma" in where for where, _, _ in entries)
         typical_text = "3σ " + " / ".join(map(number, typical)) if sampled else \
             " / ".join(map(number, typical)) or "-"

@@ -296,7 +296,7 @@ stop.
 The sequencer's own figures are given in the following table. They come from
 logic simulation of the RTL in Icarus (bench and reset test) and from the kit's
 stock OpenROAD flow (routed layout, timed at the slow and fast corners with a
-5% derate).
+5% derate), in the sign-off run of section 4.
 
 | Figure                        | Value     | View              |
 |-------------------------------|-----------|-------------------|
