@@ -30,7 +30,13 @@
 VSRC   vsrc   0      PULSE(0.2 1.7 {tstart} {trise} {tfall} {thigh} {period})
 VPDL   pd_l   0      0
 
-.ic v(xdut.vbias)={vdd-0.65}
+* A bench switch holds VBIAS at VDD - 0.65 V until 1 us and then releases it.
+* An .ic alone is lost when the operating point needs ngspice's transient
+* fallback, which it does at the slow corner (design notes 3.13).
+VPRE   vpre   0      {vdd-0.65}
+VHOLD  vhold  0      PWL(0 1 1u 1 1.01u 0)
+SPRE   xdut.vbias vpre vhold 0 preset
+.model preset sw vt=0.5 vh=0.1 ron=1k roff=1e15
 
 .control
 set num_threads=1

@@ -253,8 +253,9 @@ name the run that made them. All runs so far are on the schematic.
    gates. A latched window edge had stopped ngspice at the fast corner.
 
 Items 3.11 to 3.17 describe the twin trimmed pump of the second and third
-attempts on the converter-timing rows. It is kept on the local branch
-work-pump2 and is not landed (3.18).
+attempts on the converter-timing rows. It was kept on a local branch that was
+lost, was not landed then (3.18), and was rebuilt from these notes in the
+fourth attempt (3.20), which landed.
 
 3.11 out2 trimmed away from out1's null
    With 2 mV put in series with out1's input (pump and sampler in a scratch
@@ -375,6 +376,91 @@ work-pump2 and is not landed (3.18).
    -2.19 mV with a drift of +1.40 mV at fast, 0.2 V/us (against a drift of
    +1.38 mV). The "against" figures are those of the sign-off run of
    commit f3ac0f2.
+
+3.20 Fourth attempt: twin pump with driven cascode lines
+   Three changes were tried first, each in a copy of the tree with
+   ``signoff sim`` on the schematic at typical (22 December 2026).
+
+   a. out2 trimmed at out1's null, as the architecture reads (HOLD no
+      longer parked while TRIP is low, so out1 holds it at its own null
+      while out2 trims). The offset bench met both nulls (3-sigma 5.17 mV
+      with TRIP high 4 us, 4.65 mV with 40 us, 50 samples), but the
+      residue of 3.3 came back: from VBIAS at VDD the startup bench held
+      the error at +501 mV for 26 cycles, from VSS at -17.9 mV for 25
+      cycles, and missed the stability row (3.26 mV); at light load, 1 V/us,
+      the timing bench drifted -3.14 mV and 4 of the 8 mismatch samples
+      missed (-28.3 mV at worst). Not kept.
+   b. The first pump with its switched cascodes cut to 0.6/0.5 um (NMOS) and
+      1/0.5 um (PMOS): 200 kHz, 0.5 V/us, -2.97 mV with a drift of
+      +0.03 mV, against -198 mV before. This confirmed the cause of 3.9.
+   c. The twin pump of 3.11 to 3.17, rebuilt from those notes, with the
+      1.8 nA cascode legs: in a scratch deck (pump, sampler and a 1.8 pF
+      Ccomp, TRIP high 2.2 us and low 2.8 us, VIN at VREF +-10 mV at each
+      trip) VCN fell from 1.80 to 1.20 V and VCP rose from 2.63 to 2.94 V
+      in 200 us, and the null ran away. Twice as many gates now switch on
+      the two lines.
+
+   What landed:
+
+   - out1 is built like out2 (3.11): M2A drives a cascoded output that is
+     steered onto HOLD while TRIP is high and onto its own trim node TRIM1
+     while TRIP is low, where MT1 trims it with HOLD parked at VREF. Both
+     outputs take their PMOS half from the sense diode (3.3). The NMOS
+     cascodes are 0.3/1.5 um and XCN 24/0.5 um (3.12), the PMOS cascodes
+     2/0.5 um, and both trim capacitors 0.1 pF (3.14).
+   - VCN and VCP are each driven by a source follower of a quiet reference
+     leg, whose restoring current grows exponentially with the
+     disturbance, so no edge rate can starve them. The follower legs add
+     3.6 nA and are cut in power-down; the reference legs stay on. The
+     same scratch deck then gave a null of -0.22, +0.14 and -0.24 mV at
+     200 kHz (typical, slow, fast), -0.76, -0.62 and -0.66 mV with TRIP high
+     4.5 us and low 5.5 us, and -1.76, -1.30 and -2.27 mV with TRIP high
+     40 us and low 1.5 us (still moving by about 0.03 mV a cycle there).
+   - The settle, timing and wakeup benches and the model's macro deck
+     preset VBIAS through a bench switch until 1 us (3.13): with the .ic
+     alone every timing run at the slow corner stopped in its operating
+     point.
+   - The pump floor is 25 nA (2.5 NBIAS units). With 10 nA the timing
+     bench at the fast corner, 200 kHz, 0.5 V/us gave -8.52 mV with a drift
+     of +3.56 mV (schematic), because the follower moved only about a
+     quarter of the sampled charge in the 2.2 us phase (3.15). With 40 nA it
+     gave +0.23 mV and +0.004 mV, but the balanced branch rose to 6.29 to
+     6.78 nA against the 5 nA of pump_branch_current, and, with 1 um PMOS
+     cascodes, out2's headroom fell to 0.097 V at the slow corner against
+     the 0.1 V of out2_headroom. With 25 nA and 2 um PMOS cascodes
+     (signoff sim, extracted blocks): branch 4.35 to 4.59 nA, headroom
+     0.121 to 0.175 V, phase margin of the follower 83.7 to 85.4 deg, and
+     at the fast corner, 200 kHz, -0.03 mV (drift +0.06 mV) at 0.5 V/us
+     and +1.20 mV at 1 V/us.
+   - A diode clamp from HOLD to VREF was tried against the second operating
+     point of 3.16. With it and the followers, the pump's operating point
+     with TRIP high found no solution: gmin and source stepping failed and
+     ngspice's transient fallback left a state in which the vcp reference
+     leg broke Kirchhoff's current law (1.3 nA into a node fed with
+     0.3 pA). The clamp was removed. The pump_loop bench ties HOLD to
+     VREF through a 1 GH choke again (3.16) and now holds both trim nodes
+     through bench switches at the balance of a first operating point with
+     TRIP low, as their capacitors hold them in the cell. Its phase is
+     taken within one turn, since cph unwraps from 10 Hz, where the choke
+     adds its own phase.
+
+   The sign-off run of the macro on this tree (``signoff run
+   signoff/lookahead.toml``, extracted blocks) met every row but
+   timing_light_drift: 200 kHz within -0.03 to +2.55 mV with drifts of
+   0.06 mV at most, light load within -2.63 to +1.38 mV, the 8 light-load
+   mismatch samples within -5.69 to +5.25 mV, untrimmed_offset_long -2.17
+   and +1.04 mV at 3-sigma, pump_branch_current 4.59 nA at most, supply
+   0.58 to 0.63 uA at typical, power-down 47.62 nA.
+
+   Still missed: the light-load drift at 0.2 V/us, +1.22 mV at the fast
+   corner and -0.53 mV at typical. At the fast corner the loop converges by
+   about 0.95 a cycle (section 7) and the 30-cycle run starts about 16 mV
+   off, so its last windows still move; the pump's speed does not help
+   there, since a 40 us phase already moves nearly all of the sampled
+   charge. At typical the loop settles by cycle 15 (+0.05 mV) and the error
+   then creeps to -0.48 mV by cycle 30, more slowly each cycle; the trim
+   loop settles in 15 to 17 us of TRIP-low (trim_loop), so the slow mode is
+   not out2's trim, and its source is not found yet.
 
 4. Predictor
 ------------

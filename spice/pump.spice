@@ -31,8 +31,10 @@ XDNIN   dumponb dumpon  VSS     VSS     sg13_hv_nmos w=0.3u l=1u    ; slow logic
 * ------------------------------------------------------------------------------
 * Tail
 * ------------------------------------------------------------------------------
-* floor, one NBIAS unit
-XT1     tail    NBIAS   floor   VSS     sg13_hv_nmos w=2u l=10u     ; NBIAS unit, 10 nA floor
+* floor, two and a half NBIAS units: the follower (out1 on HOLD) then moves
+* most of the sampled charge in a 2.2 us pump phase at 200 kHz, while the
+* balanced branch stays under 5 nA (design notes 3.20)
+XT1     tail    NBIAS   floor   VSS     sg13_hv_nmos w=5u l=10u     ; 2.5 NBIAS units, 25 nA floor
 XTS     floor   pdb     VSS     VSS     sg13_hv_nmos w=1u l=0.45u   ; switch, negligible drop
 
 * adaptive legs, bounded by the limiter
@@ -48,11 +50,11 @@ XTB     boost   rectb   VSS     VSS     sg13_hv_nmos w=1u l=1u m=5  ; five DB un
 XM1A    refd    VREF    tail    VSS     sg13_hv_nmos w=4u l=10u     ; 40 um2 for matching
 XM1B    refd    VREF    tail    VSS     sg13_hv_nmos w=4u l=10u     ; 40 um2 for matching
 XM1S    sense1  VREF    tail    VSS     sg13_hv_nmos w=2u l=10u     ; sense, one fifth of a side
-XM2A    HOLD    HOLD    tail    VSS     sg13_hv_nmos w=4u l=10u     ; 40 um2 for matching
+XM2A    out1n   HOLD    tail    VSS     sg13_hv_nmos w=4u l=10u     ; 40 um2 for matching
 XM2B    out2n   HOLD    tail    VSS     sg13_hv_nmos w=4u l=10u     ; 40 um2 for matching
 XM2S    sense2  HOLD    tail    VSS     sg13_hv_nmos w=2u l=10u     ; sense, one fifth of a side
 
-XNC1    mirror  vcn     refd    VSS     sg13_hv_nmos w=4u l=0.5u    ; holds refd at VREF like HOLD
+XNC1    mirror  vcn     refd    VSS     sg13_hv_nmos w=0.6u l=1.5u  ; two cascode units: refd at out1n
 
 * ------------------------------------------------------------------------------
 * PMOS mirror
@@ -61,29 +63,36 @@ XPD1A   mirrord mirror  VDD     VDD     sg13_hv_pmos w=4u l=10u     ; 40 um2 for
 XPD1B   mirrord mirror  VDD     VDD     sg13_hv_pmos w=4u l=10u     ; 40 um2 for matching
 XPC1    mirror  vcp     mirrord VDD     sg13_hv_pmos w=4u l=0.5u    ; two cascode units
 
-* A 1.8 nA keep-alive holds the mirror within tens of millivolts of its
-* operating point in power-down, so the follower works on the first trip after
-* release.
+* The mirror takes M1A and M1B's current; no output copies it any more (out1
+* and out2 take their PMOS half from the sense diode). A 1.8 nA keep-alive
+* holds it within tens of millivolts of its operating point in power-down, so
+* refd and the tail are where they were at release.
 XKA1    mirror  NBIAS   keep    VSS     sg13_hv_nmos w=0.5u l=10u   ; 1.8 nA from NBIAS
 XKA2    keep    PD      VSS     VSS     sg13_hv_nmos w=0.5u l=0.45u ; switch
 
-XPO1    out1p   mirror  out1s   VDD     sg13_hv_pmos w=4u l=10u     ; 40 um2 for matching
+* out1 is built like out2: it takes its PMOS half from the sense diode, drives
+* HOLD while TRIP is high and its own trim node while TRIP is low, where it is
+* trimmed with HOLD parked at VREF. Both outputs then balance at VREF.
+XPO1    out1p   sense1  out1s   VDD     sg13_hv_pmos w=1.65u l=2u   ; 0.825 of two S1 units, see trim
 XPO1S   out1s   PD      VDD     VDD     sg13_hv_pmos w=0.3u l=1u    ; small charge, low leakage
-XPC1O   HOLD    vcp     out1p   VDD     sg13_hv_pmos w=2u l=0.5u    ; cascode unit
+XPC1H   HOLD    gppump  out1p   VDD     sg13_hv_pmos w=2u l=0.5u    ; cascode unit: out2 headroom (finding 21)
+XPC1T   trim1   gpdump  out1p   VDD     sg13_hv_pmos w=2u l=0.5u    ; cascode unit: out2 headroom (finding 21)
+XNC1H   HOLD    gnpump  out1n   VSS     sg13_hv_nmos w=0.3u l=1.5u  ; cascode unit: out1n near 1.05 V
+XNC1T   trim1   gndump  out1n   VSS     sg13_hv_nmos w=0.3u l=1.5u  ; cascode unit: out1n near 1.05 V
 
-* out2 takes its PMOS half from the small, fast sense diode, not from this
-* mirror. Charge stored on the slow mirror node would otherwise relax into the
-* trim node after every phase and cancel most of the loop's gain.
+* out2, like out1, takes its PMOS half from the small, fast sense diode, not
+* from the mirror. Charge stored on the slow mirror node would otherwise relax
+* into the trim nodes after every phase and cancel most of the loop's gain.
 XPO2    out2p   sense1  out2s   VDD     sg13_hv_pmos w=1.65u l=2u   ; 0.825 of two S1 units, see trim
 XPO2S   out2s   PD      VDD     VDD     sg13_hv_pmos w=0.3u l=1u    ; small charge, low leakage
-XPC2P   PUMP    gppump  out2p   VDD     sg13_hv_pmos w=2u l=0.5u    ; cascode unit
-XPC2D   trim    gpdump  out2p   VDD     sg13_hv_pmos w=2u l=0.5u    ; cascode unit
+XPC2P   PUMP    gppump  out2p   VDD     sg13_hv_pmos w=2u l=0.5u    ; cascode unit: out2 headroom (finding 21)
+XPC2D   trim    gpdump  out2p   VDD     sg13_hv_pmos w=2u l=0.5u    ; cascode unit: out2 headroom (finding 21)
 
 * ------------------------------------------------------------------------------
 * out2 NMOS cascodes
 * ------------------------------------------------------------------------------
-XNC2P   PUMP    gnpump  out2n   VSS     sg13_hv_nmos w=2u l=0.5u    ; cascode unit
-XNC2D   trim    gndump  out2n   VSS     sg13_hv_nmos w=2u l=0.5u    ; cascode unit
+XNC2P   PUMP    gnpump  out2n   VSS     sg13_hv_nmos w=0.3u l=1.5u  ; cascode unit, as out1's
+XNC2D   trim    gndump  out2n   VSS     sg13_hv_nmos w=0.3u l=1.5u  ; cascode unit, as out1's
 
 * ------------------------------------------------------------------------------
 * Rectifier
@@ -115,16 +124,30 @@ XRBP    rectb   PD      VSS     VSS     sg13_hv_nmos w=0.3u l=0.45u ; switch
 * ------------------------------------------------------------------------------
 * Cascode bias
 * ------------------------------------------------------------------------------
-* Both legs stay on in power-down so the cascodes are ready at release. vcp
-* gives the PMOS copies about 0.18 V of drain-source voltage at typical. vcn
-* is one cascode gate-source voltage above VREF, which holds out2n and refd at
-* the voltage of HOLD.
-XBN     vcp     NBIAS   VSS     VSS     sg13_hv_nmos w=0.5u l=10u   ; 1.8 nA from NBIAS
-XBP1    vcp     vcp     vcpmid  VDD     sg13_hv_pmos w=0.3u l=10u   ; weak diode sets copy headroom
-XBP2    vcpmid  vcp     VDD     VDD     sg13_hv_pmos w=0.3u l=10u   ; weak diode sets copy headroom
-XBC1    vcn     vcp     vcnmid  VDD     sg13_hv_pmos w=0.3u l=10u   ; copy of the vcp leg
-XBC2    vcnmid  vcp     VDD     VDD     sg13_hv_pmos w=0.3u l=10u   ; copy of the vcp leg
-XCN     vcn     vcn     VREF    VSS     sg13_hv_nmos w=1.6u l=0.5u  ; density of the NMOS cascodes
+* Every steering edge draws gate charge from vcn and vcp: at 200 kHz more than
+* a 1.8 nA leg restores, and the lines ran away (design notes 3.9). Each line is
+* therefore driven by a source follower of a quiet reference leg, which
+* restores it with a current exponential in the disturbance. The reference legs
+* stay on in power-down so the cascodes are ready at release; the follower legs
+* are cut. vcp gives the PMOS copies about 0.18 V of drain-source voltage at
+* typical; vcn sets the NMOS cascode sources near 1.05 V.
+XBN     vcpr    NBIAS   VSS     VSS     sg13_hv_nmos w=0.5u l=10u   ; 1.8 nA from NBIAS
+XBP1    vcpa    vcpa    vcpmid  VDD     sg13_hv_pmos w=0.3u l=10u   ; weak diode sets copy headroom
+XBP2    vcpmid  vcpa    VDD     VDD     sg13_hv_pmos w=0.3u l=10u   ; weak diode sets copy headroom
+XPFR    vcpr    vcpr    vcpa    VDD     sg13_hv_pmos w=1u l=0.5u    ; level of the follower gate
+XBP3    vcp     vcp     vcpmid2 VDD     sg13_hv_pmos w=0.3u l=10u   ; copy of XBP1
+XBP4    vcpmid2 vcp     vcpsw   VDD     sg13_hv_pmos w=0.3u l=10u   ; copy of XBP2
+XBPS    vcpsw   PD      VDD     VDD     sg13_hv_pmos w=0.3u l=1u    ; follower leg off in power-down
+XPF     VSS     vcpr    vcp     VDD     sg13_hv_pmos w=1u l=0.5u    ; follower: sinks the gate charge
+XBC1    vcnr    vcpa    vcnmid  VDD     sg13_hv_pmos w=0.3u l=10u   ; copy of the vcp leg
+XBC2    vcnmid  vcpa    VDD     VDD     sg13_hv_pmos w=0.3u l=10u   ; copy of the vcp leg
+XCNR    vcnr    vcnr    vcnm    VSS     sg13_hv_nmos w=2.4u l=0.5u  ; level of the follower gate
+XCNA    vcnm    vcnm    VREF    VSS     sg13_hv_nmos w=24u l=0.5u   ; as XCN
+XNF     vcnd    vcnr    vcn     VSS     sg13_hv_nmos w=2.4u l=0.5u  ; follower: sources the gate charge
+XNFS    vcnd    PD      VDD     VDD     sg13_hv_pmos w=0.3u l=1u    ; follower leg off in power-down
+XCN     vcn     vcn     VREF    VSS     sg13_hv_nmos w=24u l=0.5u   ; low density: cascode sources near 1.05 V
+XCVR    vcnr    VSS     cap_cmim w=5.8u l=5.8u                      ; 50 fF, quiet follower gate
+XCPR    vcpr    VDD     cap_cmim w=5.8u l=5.8u                      ; 50 fF, quiet follower gate
 
 XCVP    vcp     VDD     cap_cmim w=8.2u l=8.2u                      ; 100 fF, steering glitch
 XCVN    vcn     VSS     cap_cmim w=8.2u l=8.2u                      ; 100 fF, steering glitch
@@ -150,22 +173,29 @@ XNOF1   offlvl  pdb     VREF    VSS     sg13_hv_nmos w=0.3u l=0.45u ; minimum sw
 XNOF2   offlvl  PD      VSS     VSS     sg13_hv_nmos w=0.3u l=0.45u ; minimum switch
 
 * ------------------------------------------------------------------------------
-* out2 trim
+* out1 and out2 trim
 * ------------------------------------------------------------------------------
-* While TRIP is low the dump cascodes integrate the net out2 current on trim,
-* which sets MT until out2 is balanced. While TRIP is high trim holds. XPO2 is
-* sized short of M2B so that MT carries about a third of the branch current at
-* every corner and sample. That standing share scales with the tail, so a
+* While TRIP is low, with HOLD parked at VREF, the dump cascodes integrate the
+* net out2 current on trim, which sets MT until out2 is balanced, and the net
+* out1 current on trim1, which sets MT1. While TRIP is high both hold, so out1
+* settles HOLD at VREF and out2 is balanced there (finding 17, design notes
+* 3.11). XPO1 and XPO2 are sized short of M2A and M2B so that MT1 and MT carry
+* about a third of the branch current at every corner and sample. That standing share scales with the tail, so a
 * change of the tail between the two phases moves out2's balance by only a
 * third of the branch current times that change.
 XMT     out2p   trim    trims   VDD     sg13_hv_pmos w=1u l=10u     ; long, high output resistance
 XMTS    trims   PD      VDD     VDD     sg13_hv_pmos w=0.3u l=1u    ; small charge, low leakage
-XCAZ    trim    VDD     cap_cmim w=11.5u l=11.5u                    ; 0.2 pF to VDD (MT's source): settles in 80 us, design notes 3.19
+XCAZ    trim    VDD     cap_cmim w=8.2u l=8.2u                      ; 0.1 pF to VDD (MT's source): light-load null settles, design notes 3.14
+XMT1    out1p   trim1   trim1s  VDD     sg13_hv_pmos w=1u l=10u     ; as MT
+XMT1S   trim1s  PD      VDD     VDD     sg13_hv_pmos w=0.3u l=1u    ; small charge, low leakage
+XCAZ1   trim1   VDD     cap_cmim w=8.2u l=8.2u                      ; 0.1 pF to VDD (MT1's source)
 
-* Half-width dummies driven by the pump cascode gates cancel the overlap kick
-* that the dump cascodes give trim at every TRIP edge.
-XDMN    trim    gnpump  trim    VSS     sg13_hv_nmos w=1u l=0.5u    ; half of XNC2D
+* Half-area dummies driven by the pump cascode gates cancel the overlap kick
+* that the dump cascodes give each trim node at every TRIP edge.
+XDMN    trim    gnpump  trim    VSS     sg13_hv_nmos w=0.3u l=0.75u ; half of XNC2D
 XDMP    trim    gppump  trim    VDD     sg13_hv_pmos w=1u l=0.5u    ; half of XPC2D
+XDMN1   trim1   gnpump  trim1   VSS     sg13_hv_nmos w=0.3u l=0.75u ; half of XNC1T
+XDMP1   trim1   gppump  trim1   VDD     sg13_hv_pmos w=1u l=0.5u    ; half of XPC1T
 
 * ------------------------------------------------------------------------------
 * HOLD park
@@ -184,5 +214,6 @@ CwHOLD  HOLD    VSS     3f                                          ; estimate
 CwPUMP  PUMP    VSS     3f                                          ; estimate
 Cwmirror mirror VSS     3f                                          ; estimate
 Cwtrim  trim    VSS     2f                                          ; estimate
+Cwtrim1 trim1   VSS     2f                                          ; estimate
 
 .ends pump

@@ -82,10 +82,12 @@ allows.
 
 ## 4. Results
 
-Every figure in this section comes from one sign-off run: `bash .ci/run` on a
-fresh clone of commit 3925525, with ../shared beside it, on 22 December 2026
-(exit 0, 2644 s of wall time on 8 cores). The commit after it changes only the
-documents and the plots. Typical gives the
+The drawn blocks' rows and areas come from the sign-off run of `bash .ci/run`
+on a fresh clone of commit 3925525, with ../shared beside it, on 22 December
+2026 (exit 0, 2644 s of wall time on 8 cores); the blocks have not changed
+since. The macro's rows come from the sign-off run of the macro (`signoff run
+signoff/lookahead.toml`, 22 December 2026) on the tree of the fourth pump
+attempt (design notes 3.20), made before that tree was committed. Typical gives the
 value at the typical corner (one per case, in the order of the row's cases),
 least and greatest span the three corners, 3σ marks a figure taken over 50
 fixed-seed mismatch samples at typical (timing_light_mismatch lists its 8
@@ -130,20 +132,20 @@ and the plots ([datasheet, section 4](doc/datasheet.md#4-characteristics)).
 |---|---|---|---|---|---|---|---|
 | function_typical | ≤ 0 | cycles | 0 | 0 | 0 | typical slope=0.5 | mixed |
 | function | ≤ 0 | cycles | 0 / 0 | 0 | 0 | typical slope=0.2 | mixed |
-| trip_error_typical | ±5 | mV | 0.871 | 0.871 | 0.871 | typical slope=0.5 | mixed |
-| trip_error | ±12 | mV | 0.0496 / 2.132 | -0.9245 | 3.242 | slow slope=1.0 | mixed |
-| trip_error_stretch | ±5 (stretch) | mV | 0.0496 / 2.132 | -0.9245 | 3.242 | slow slope=1.0 | mixed |
-| untrimmed_offset | ±10 | mV | 3σ -2.459 / 2.037 | -2.459 | 2.037 | typical, 3sigma of 50 samples | mixed |
-| startup_error | ±12 | mV | 2.232 / 2.139 | 1.442 | 3.349 | slow rail=0 | mixed |
-| stability | ≤ 3 | mV | 0.0323 / 0.0178 | 0.0178 | 0.1212 | slow rail=1 | mixed |
-| pump_stability | ≥ 45 | deg | 72.26 | 72.03 | 72.46 | fast | mixed |
+| trip_error_typical | ±5 | mV | 0.7874 | 0.7874 | 0.7874 | typical slope=0.5 | mixed |
+| trip_error | ±12 | mV | -0.091 / 2.077 | -0.4727 | 2.929 | slow slope=1.0 | mixed |
+| trip_error_stretch | ±5 (stretch) | mV | -0.091 / 2.077 | -0.4727 | 2.929 | slow slope=1.0 | mixed |
+| untrimmed_offset | ±10 | mV | 3σ -1.288 / 0.1951 | -1.288 | 0.1951 | typical, 3sigma of 50 samples | mixed |
+| startup_error | ±12 | mV | 2.13 / 2.078 | 1.456 | 2.936 | slow rail=0 | mixed |
+| stability | ≤ 3 | mV | 0.0131 / 0.0005 | 0.0005 | 0.1562 | slow rail=0 | mixed |
+| pump_stability | ≥ 45 | deg | 84.71 | 83.74 | 85.43 | fast | mixed |
 | wakeup_first_trip | ≥ 1 |  | 1 | 1 | 1 | typical temp=70 | mixed |
-| wakeup_error | ±12 | mV | 0.6838 | 0.0805 | 1.318 | slow temp=70 | mixed |
-| supply_current | ≤ 1.5 | uA | 0.5919 / 0.5545 / 0.5451 | 0.5451 | 0.5919 | typical slope=0.2 | mixed |
-| powerdown_current | ≤ 50 | nA | - | 47.64 | 47.64 | fast | mixed |
-| model_agreement | ≤ 3 | mV | 0.09262 | 0.05561 | 0.1292 | slow | model and mixed |
-| loop_stability_model | ≥ 1 | V/us | 3.4 | 2.511 | 5.718 | slow | model |
-| fixed_bias_ratio | ≥ 10 (stretch) |  | 319 | 131 | 609.1 | fast | model |
+| wakeup_error | ±12 | mV | 0.608 | 0.3352 | 1.203 | slow temp=70 | mixed |
+| supply_current | ≤ 1.5 | uA | 0.6294 / 0.5921 / 0.5827 | 0.5827 | 0.6294 | typical slope=0.2 | mixed |
+| powerdown_current | ≤ 50 | nA | - | 47.62 | 47.62 | fast | mixed |
+| model_agreement | ≤ 3 | mV | 0.2504 | 0.1516 | 0.2617 | slow | model and mixed |
+| loop_stability_model | ≥ 1 | V/us | 1.682 | 1.34 | 3.118 | slow | model |
+| fixed_bias_ratio | ≥ 10 (stretch) |  | 317.5 | 130.1 | 605.2 | fast | model |
 | sequencer_bench | ≤ 0 |  | 0 | 0 | 0 | typical | RTL |
 | sequencer_reset | ≤ 0 |  | 0 | 0 | 0 | typical | RTL |
 | flow_setup_slack | ≥ 0 | ns | 59.48 | 59.48 | 59.48 | typical | routed |
@@ -153,53 +155,46 @@ and the plots ([datasheet, section 4](doc/datasheet.md#4-characteristics)).
 | comparator_offset | ±30 | mV | 3σ -22.23 / 17.69 | -22.23 | 17.69 | typical, 3sigma of 50 samples | extracted |
 | comparator_threshold | ≤ 1 | V | 0.577 | 0.4851 | 0.6458 | slow | extracted |
 | predictor_advance | 450 to 550 | ns | 524.8 | 524.8 | 524.8 | typical slope=0.5 | extracted |
-| pump_branch_current | ≤ 5 | nA | 2.251 | 2.228 | 2.285 | fast | mixed |
-| wakeup_release_high | ±12 | mV | -1.414 | -1.915 | 0.2784 | fast high=1 slope=0.2 temp=70 | mixed |
-| settle_drift | ±0.3 | mV | -0.0048 / -0.0004 / 0 | -0.0048 | 0.143 | fast slope=0.5 | mixed |
+| pump_branch_current | ≤ 5 | nA | 4.444 | 4.353 | 4.592 | fast | mixed |
+| wakeup_release_high | ±12 | mV | -0.6547 | -1.132 | -0.0185 | fast high=1 slope=0.2 temp=70 | mixed |
+| settle_drift | ±0.3 | mV | 0 / 0 / 0 | -0.0044 | 0.0134 | fast slope=0.2 | mixed |
 | startup_function | ≤ 0 | cycles | 0 / 0 | 0 | 0 | typical rail=0 | mixed |
 | wakeup_function | ≤ 0 | cycles | 0 | 0 | 0 | typical temp=70 | mixed |
-| out2_headroom | ≥ 0.1 | V | 0.1519 | 0.1312 | 0.1822 | slow | mixed |
-| trim_overshoot | ≤ 5 | % | 0.1718 | 0 | 0.1718 | typical | schematic |
-| trim_settling | ≤ 100 | us | 69.34 | 67.68 | 76.29 | fast | schematic |
+| out2_headroom | ≥ 0.1 | V | 0.1435 | 0.1213 | 0.1745 | slow | mixed |
+| trim_overshoot | ≤ 5 | % | 0.5423 | 0.1139 | 0.5423 | typical | schematic |
+| trim_settling | ≤ 100 | us | 15.23 | 14.67 | 16.8 | fast | schematic |
 | clamp_overshoot | ≤ 10 | mV | 0 | 0 | 0 | typical | extracted |
-| timing_heavy_error | ±12 | mV | -154.1 / -312.9 | -312.9 | -71.72 | typical light=0 slope=1.0 | mixed |
+| timing_heavy_error | ±12 | mV | 0.5072 / 1.782 | -0.031 | 2.548 | slow light=0 slope=1.0 | mixed |
 | timing_heavy_function | ≤ 0 | cycles | 0 / 0 | 0 | 0 | typical light=0 slope=0.5 | mixed |
-| timing_heavy_drift | ±0.3 | mV | -18.01 / -46.49 | -46.49 | -4.688 | typical light=0 slope=1.0 | mixed |
-| timing_light_error | ±12 | mV | 0.5044 / -1.579 | -2.185 | 2.493 | slow light=1 slope=1.0 | mixed |
+| timing_heavy_drift | ±0.3 | mV | -0.0008 / -0.0005 | -0.0008 | 0.0603 | fast light=0 slope=0.5 | mixed |
+| timing_light_error | ±12 | mV | -0.4777 / -0.0113 | -2.634 | 1.376 | fast light=1 slope=0.2 | mixed |
 | timing_light_function | ≤ 0 | cycles | 0 / 0 | 0 | 0 | typical light=1 slope=0.2 | mixed |
-| timing_light_drift | ±0.3 | mV | -0.7504 / -0.669 | -0.7504 | 1.399 | fast light=1 slope=0.2 | mixed |
-| timing_light_mismatch | ±12 | mV | -9.185 / -4.532 / -17.08 / 1.937 / -16.02 / -1.163 / -3.277 / 11.88 | -17.08 | 11.88 | typical light=1 slope=1.0 sample 3 | mixed |
-| untrimmed_offset_long | ±10 | mV | 3σ -27.9 / 28.06 | -27.9 | 28.06 | typical, 3sigma of 50 samples | mixed |
+| timing_light_drift | ±0.3 | mV | -0.5257 / -0.0047 | -0.5257 | 1.225 | fast light=1 slope=0.2 | mixed |
+| timing_light_mismatch | ±12 | mV | 3.866 / -1.664 / 2.381 / -5.694 / 3.61 / 5.25 / -1.176 / 1.756 | -5.694 | 5.25 | typical light=1 slope=1.0 sample 4 | mixed |
+| untrimmed_offset_long | ±10 | mV | 3σ -2.174 / 1.037 | -2.174 | 1.037 | typical, 3sigma of 50 samples | mixed |
 
 Rows met: every locked row of the specification at every corner, with the
-four blocks extracted, the stretch rows trip_error_stretch (worst +3.24 mV,
-slow, 1 V/us) and fixed_bias_ratio (131 to 609), and the own rows except the
-converter-timing rows and untrimmed_offset_long below. The settled trip error
-stays within -0.92 to +3.24 mV over every corner and slope.
+four blocks extracted, the stretch rows trip_error_stretch (worst +2.93 mV,
+slow, 1 V/us) and fixed_bias_ratio (130 to 605), and the own rows except
+timing_light_drift below. The settled trip error stays within -0.47 to
++2.93 mV over every corner and slope at 100 kHz, within -0.03 to +2.55 mV at
+200 kHz and within -2.63 to +1.38 mV at light load (VIN high 40 us after each
+ramp); the 8 light-load mismatch samples are within -5.69 to +5.25 mV, and
+the null of sampler and pump with TRIP high for 40 us is -2.17 and +1.04 mV
+at 3-sigma.
 
-Rows missed, each in signoff/pending after three recorded attempts (design
-notes, sections 3.10 to 3.18):
+Row missed, in signoff/pending (three earlier attempts in design notes,
+sections 3.10 to 3.18, and the fourth in 3.20):
 
-- timing_heavy_error: -71.7 to -312.9 mV at 200 kHz (typical, 1 V/us worst),
-  and timing_heavy_drift (-4.7 to -46.5 mV, still moving). The pump's charge
-  per cycle depends on the TRIP-high and TRIP-low times (design review,
-  findings 17 and 23). The model, whose pump's null does not move with the
-  TRIP timing, settles within 3 mV in the same case (datasheet, section 7),
-  so the miss is the transistor pump's.
-- timing_light_drift: up to +1.40 mV between the last two windows (fast,
-  0.2 V/us) against 0.3 mV, while the light-load error itself is within
-  -2.19 to +2.49 mV at every corner.
-- timing_light_mismatch: 2 of 8 samples outside 12 mV (-17.1 and -16.0 mV),
-  because out2 carries out1's offset while
-  TRIP is high for 40 us (finding 17).
-- untrimmed_offset_long: the null of sampler and pump with TRIP high for
-  40 us is -27.9 and +28.1 mV at 3-sigma over 50 samples against 10 mV, for the same
-  reason; with TRIP high for 4 us (untrimmed_offset) it is within
-  -2.46 and +2.04 mV.
+- timing_light_drift at 0.2 V/us: +1.22 mV (fast) and -0.53 mV (typical)
+  between the last two 10-cycle windows against 0.3 mV, while the error there
+  is within 2.7 mV. At the fast corner the loop converges by about 0.95 a
+  cycle (design notes, section 7); at typical a slow mode moves the error by
+  -0.5 mV after the loop has settled.
 
-The long transients took 44,456 to 110,714 accepted time points each (the
-largest: settle at the fast corner, 0.2 V/us), under the 150,000 budget. The
-whole CI took 2644 s, over the 30-minute aim, which stays a benchmark and not a
+The long transients took 44,515 to 110,727 accepted time points each in the
+macro's run (the largest: settle at 0.2 V/us), under the 150,000 budget. The
+whole CI of commit 3925525 took 2644 s, over the 30-minute aim, which stays a benchmark and not a
 gate. The [datasheet](doc/datasheet.md) presents the same figures by view,
 with the model, the noise estimate, the sequencer, the sizing sheet and the
 plots.

@@ -37,7 +37,7 @@ sg13_hv MOS transistor, a cap_cmim capacitor or an rhigh resistor.
 | comparator | PMOS pair 4/1 um, NMOS mirror, 35 fF on the OTA output, first stage with hysteresis, chain, RESET copies | extracted |
 | bias       | IBIAS diode, tail 4/2 um in weak inversion, 24 nA floor, Ccomp 1.8 pF split between the rails, current-limit clamp | extracted |
 | sampler    | Ssamp and Scomp transmission gates, Csamp 400 fF, half-overlapping drive          | extracted |
-| pump       | cascoded dual-output OTA, follower of VREF on HOLD, out2 auto-zeroed on a trim node | schematic |
+| pump       | cascoded dual-output OTA, follower of VREF on HOLD, out1 and out2 each auto-zeroed on a trim node at VREF | schematic |
 | powerdown  | level shifter from PD_L, VBIAS hold switch, ZC_L inverter on VDDL                  | schematic |
 
 ## 2. Pins
@@ -95,9 +95,13 @@ fast is hot for leakage.
 
 ## 4. Characteristics
 
-Every figure in this section comes from the sign-off run of commit 3925525 on
-a fresh clone (`bash .ci/run`, 22 December 2026, exit 0). The commit after it
-changes only the documents and the plots. Typical gives the value at the typical corner (one per case, in the
+The figures of sections 4.2 and 4.3 come from the sign-off run of the macro
+(`signoff run signoff/lookahead.toml`, 22 December 2026) on the tree of the
+fourth pump attempt (design notes 3.20), made before that tree was committed;
+the only row it missed is timing_light_drift, which stands in
+signoff/pending. Those of sections 4.1, 4.4 and 4.5 come from the sign-off run
+of commit 3925525 on a fresh clone (`bash .ci/run`, 22 December 2026, exit 0):
+the drawn blocks and the sequencer have not changed since. Typical gives the value at the typical corner (one per case, in the
 order of the row's cases), least and greatest span the three corners of
 section 3, 3σ marks a figure over 50 fixed-seed mismatch samples at typical,
 and worst at names the case furthest toward the limit. The view column marks
@@ -148,49 +152,57 @@ project's own rows after them, are given in the following table.
 |---|---|---|---|---|---|---|---|
 | function_typical | ≤ 0 | cycles | 0 | 0 | 0 | typical slope=0.5 | mixed |
 | function | ≤ 0 | cycles | 0 / 0 | 0 | 0 | typical slope=0.2 | mixed |
-| trip_error_typical | ±5 | mV | 0.871 | 0.871 | 0.871 | typical slope=0.5 | mixed |
-| trip_error | ±12 | mV | 0.0496 / 2.132 | -0.9245 | 3.242 | slow slope=1.0 | mixed |
-| trip_error_stretch | ±5 (stretch) | mV | 0.0496 / 2.132 | -0.9245 | 3.242 | slow slope=1.0 | mixed |
-| untrimmed_offset | ±10 | mV | 3σ -2.459 / 2.037 | -2.459 | 2.037 | typical, 3sigma of 50 samples | mixed |
-| startup_error | ±12 | mV | 2.232 / 2.139 | 1.442 | 3.349 | slow rail=0 | mixed |
-| stability | ≤ 3 | mV | 0.0323 / 0.0178 | 0.0178 | 0.1212 | slow rail=1 | mixed |
-| pump_stability | ≥ 45 | deg | 72.26 | 72.03 | 72.46 | fast | mixed |
+| trip_error_typical | ±5 | mV | 0.7874 | 0.7874 | 0.7874 | typical slope=0.5 | mixed |
+| trip_error | ±12 | mV | -0.091 / 2.077 | -0.4727 | 2.929 | slow slope=1.0 | mixed |
+| trip_error_stretch | ±5 (stretch) | mV | -0.091 / 2.077 | -0.4727 | 2.929 | slow slope=1.0 | mixed |
+| untrimmed_offset | ±10 | mV | 3σ -1.288 / 0.1951 | -1.288 | 0.1951 | typical, 3sigma of 50 samples | mixed |
+| startup_error | ±12 | mV | 2.13 / 2.078 | 1.456 | 2.936 | slow rail=0 | mixed |
+| stability | ≤ 3 | mV | 0.0131 / 0.0005 | 0.0005 | 0.1562 | slow rail=0 | mixed |
+| pump_stability | ≥ 45 | deg | 84.71 | 83.74 | 85.43 | fast | mixed |
 | wakeup_first_trip | ≥ 1 |  | 1 | 1 | 1 | typical temp=70 | mixed |
-| wakeup_error | ±12 | mV | 0.6838 | 0.0805 | 1.318 | slow temp=70 | mixed |
-| supply_current | ≤ 1.5 | uA | 0.5919 / 0.5545 / 0.5451 | 0.5451 | 0.5919 | typical slope=0.2 | mixed |
-| powerdown_current | ≤ 50 | nA | - | 47.64 | 47.64 | fast | mixed |
-| pump_branch_current | ≤ 5 | nA | 2.251 | 2.228 | 2.285 | fast | mixed |
-| wakeup_release_high | ±12 | mV | -1.414 | -1.915 | 0.2784 | fast high=1 slope=0.2 temp=70 | mixed |
-| settle_drift | ±0.3 | mV | -0.0048 / -0.0004 / 0 | -0.0048 | 0.143 | fast slope=0.5 | mixed |
+| wakeup_error | ±12 | mV | 0.608 | 0.3352 | 1.203 | slow temp=70 | mixed |
+| supply_current | ≤ 1.5 | uA | 0.6294 / 0.5921 / 0.5827 | 0.5827 | 0.6294 | typical slope=0.2 | mixed |
+| powerdown_current | ≤ 50 | nA | - | 47.62 | 47.62 | fast | mixed |
+| pump_branch_current | ≤ 5 | nA | 4.444 | 4.353 | 4.592 | fast | mixed |
+| wakeup_release_high | ±12 | mV | -0.6547 | -1.132 | -0.0185 | fast high=1 slope=0.2 temp=70 | mixed |
+| settle_drift | ±0.3 | mV | 0 / 0 / 0 | -0.0044 | 0.0134 | fast slope=0.2 | mixed |
 | startup_function | ≤ 0 | cycles | 0 / 0 | 0 | 0 | typical rail=0 | mixed |
 | wakeup_function | ≤ 0 | cycles | 0 | 0 | 0 | typical temp=70 | mixed |
-| out2_headroom | ≥ 0.1 | V | 0.1519 | 0.1312 | 0.1822 | slow | mixed |
-| trim_overshoot | ≤ 5 | % | 0.1718 | 0 | 0.1718 | typical | schematic |
-| trim_settling | ≤ 100 | us | 69.34 | 67.68 | 76.29 | fast | schematic |
-| timing_heavy_error | ±12 | mV | -154.1 / -312.9 | -312.9 | -71.72 | typical light=0 slope=1.0 | mixed |
+| out2_headroom | ≥ 0.1 | V | 0.1435 | 0.1213 | 0.1745 | slow | mixed |
+| trim_overshoot | ≤ 5 | % | 0.5423 | 0.1139 | 0.5423 | typical | schematic |
+| trim_settling | ≤ 100 | us | 15.23 | 14.67 | 16.8 | fast | schematic |
+| timing_heavy_error | ±12 | mV | 0.5072 / 1.782 | -0.031 | 2.548 | slow light=0 slope=1.0 | mixed |
 | timing_heavy_function | ≤ 0 | cycles | 0 / 0 | 0 | 0 | typical light=0 slope=0.5 | mixed |
-| timing_heavy_drift | ±0.3 | mV | -18.01 / -46.49 | -46.49 | -4.688 | typical light=0 slope=1.0 | mixed |
-| timing_light_error | ±12 | mV | 0.5044 / -1.579 | -2.185 | 2.493 | slow light=1 slope=1.0 | mixed |
+| timing_heavy_drift | ±0.3 | mV | -0.0008 / -0.0005 | -0.0008 | 0.0603 | fast light=0 slope=0.5 | mixed |
+| timing_light_error | ±12 | mV | -0.4777 / -0.0113 | -2.634 | 1.376 | fast light=1 slope=0.2 | mixed |
 | timing_light_function | ≤ 0 | cycles | 0 / 0 | 0 | 0 | typical light=1 slope=0.2 | mixed |
-| timing_light_drift | ±0.3 | mV | -0.7504 / -0.669 | -0.7504 | 1.399 | fast light=1 slope=0.2 | mixed |
-| timing_light_mismatch | ±12 | mV | -9.185 / -4.532 / -17.08 / 1.937 / -16.02 / -1.163 / -3.277 / 11.88 | -17.08 | 11.88 | typical light=1 slope=1.0 sample 3 | mixed |
-| untrimmed_offset_long | ±10 | mV | 3σ -27.9 / 28.06 | -27.9 | 28.06 | typical, 3sigma of 50 samples | mixed |
+| timing_light_drift | ±0.3 | mV | -0.5257 / -0.0047 | -0.5257 | 1.225 | fast light=1 slope=0.2 | mixed |
+| timing_light_mismatch | ±12 | mV | 3.866 / -1.664 / 2.381 / -5.694 / 3.61 / 5.25 / -1.176 / 1.756 | -5.694 | 5.25 | typical light=1 slope=1.0 sample 4 | mixed |
+| untrimmed_offset_long | ±10 | mV | 3σ -2.174 / 1.037 | -2.174 | 1.037 | typical, 3sigma of 50 samples | mixed |
 
-The settled trip error at 100 kHz stays within -0.92 to +3.24 mV over every
-corner and slope, which meets the stretch row of 5 mV as well. The
-converter-timing rows at heavy load (200 kHz) miss by far, -71.7 to
--312.9 mV, and are still moving. At light load the error itself is met at
-every corner (-2.19 to +2.49 mV), but its drift reaches +1.40 mV (fast,
-0.2 V/us) against 0.3 mV, 2 of its 8 mismatch samples fall outside 12 mV
-(-17.1 and -16.0 mV), and the null of sampler and pump with TRIP high for
-40 us spreads to -27.9 and +28.1 mV at 3-sigma (untrimmed_offset_long)
-against -2.46 and +2.04 mV with TRIP high for 4 us. Each of these rows stands
-in signoff/pending after three recorded attempts (design notes, sections 3.10
-to 3.18): the pump's charge per cycle depends on the TRIP-high and TRIP-low
-times (design review, findings 17 and 23). The macro is therefore specified
-for the 100 kHz timing of the specification's rows; at light load it meets
-12 mV without mismatch but not over mismatch, and it is not fit for heavy
-load.
+The settled trip error at 100 kHz stays within -0.47 to +2.93 mV over every
+corner and slope, which meets the stretch row of 5 mV as well. In the
+converter's own timing the error is within -0.03 to +2.55 mV at heavy load
+(200 kHz) and -2.63 to +1.38 mV at light load (VIN high 40 us after each
+ramp), every light-load mismatch sample is within -5.69 to +5.25 mV, and
+the null of sampler and pump with TRIP high for 40 us is -2.17 and +1.04 mV
+at 3-sigma, about what it is with TRIP high for 4 us. Both pump outputs are
+trimmed at VREF while HOLD is parked, so neither carries an offset through a
+long phase (design notes 3.11 and 3.20). One row is missed:
+timing_light_drift at 0.2 V/us, +1.22 mV at the fast corner and -0.53 mV at
+typical between the last two 10-cycle windows against 0.3 mV. The error
+itself is within 2.7 mV there, but the 30-cycle run has not settled: at the
+fast corner the loop converges by about 0.95 a cycle (design notes, section
+7), and at typical a slow mode moves the error by -0.5 mV after the loop has
+settled. The row stands in signoff/pending.
+
+The model's loop_stability_model fell from 2.51 to 1.34 V/us at the slow
+corner with this pump. Its 25 nA floor raised the pump's transconductance
+(160 nS at slow in the same run's model parameters) and with it the share f
+of the sampled charge moved in the model bench's phase, from 0.37 to 0.38
+(section 7, an earlier run) to 0.72 to 0.73, and S_crit falls as 1/f; the
+row still holds 1 V/us. The figures of section 7 below come from earlier
+runs with the first pump and were not rerun with this one.
 
 ### 4.3 Model
 
@@ -199,9 +211,9 @@ of its figures.
 
 | Row | Limit | Unit | Typical | Least | Greatest | Worst at | View |
 |---|---|---|---|---|---|---|---|
-| model_agreement | ≤ 3 | mV | 0.09262 | 0.05561 | 0.1292 | slow | model and mixed |
-| loop_stability_model | ≥ 1 | V/us | 3.4 | 2.511 | 5.718 | slow | model |
-| fixed_bias_ratio | ≥ 10 (stretch) |  | 319 | 131 | 609.1 | fast | model |
+| model_agreement | ≤ 3 | mV | 0.2504 | 0.1516 | 0.2617 | slow | model and mixed |
+| loop_stability_model | ≥ 1 | V/us | 1.682 | 1.34 | 3.118 | slow | model |
+| fixed_bias_ratio | ≥ 10 (stretch) |  | 317.5 | 130.1 | 605.2 | fast | model |
 
 ### 4.4 Wake-up sequencer
 
@@ -477,9 +489,12 @@ writes).
 
 ## 10. Plots
 
-The plots are made by tools/plots.py (`make plots`) from the sign-off run of
-section 4 and the model records of section 7, and doc/layout.png by
-layout/png.py from the GDS of `make layout`.
+The plots are made by tools/plots.py (`make plots`) from a sign-off run and
+the model records of section 7, and doc/layout.png by layout/png.py from the
+GDS of `make layout`. The start-up and supply plots come from the macro's run
+of section 4.2 (fourth pump attempt). The settled-error and cycle-gain plots
+come from the fresh-clone run of commit 3925525 and the records of section 7,
+with the first pump, because the model records were not rerun with this pump.
 
 Trip error per cycle at 1 V/us from VBIAS at either rail (startup bench, mixed
 view: core extracted, pump schematic). Every case is within 12 mV well before
