@@ -14,8 +14,10 @@
 .include spice/powerdown.spice
 .include spice/lookahead.spice
 .include benches/fixture.inc
+.include benches/preset.inc
 
 .param vdd=3.3 vddl=1.2 rail=1
+.param vbias_start={rail*vdd}
 .param period=10u tstart=5u tfall=100n trise=1.5u
 .param tdwell={(period-trise-tfall)/2}
 .param cycles=80
@@ -29,14 +31,8 @@ VPDL   pd_l   0      0
 * ------------------------------------------------------------------------------
 * VBIAS preset
 * ------------------------------------------------------------------------------
-* A bench switch holds VBIAS at the rail (rail = 0 at VSS, rail = 1 at VDD)
-* until 1 us and then releases it, 4 us before the first rise. An .ic alone is
-* lost when the operating point needs ngspice's transient fallback, which it
-* does at the slow corner with VBIAS at VDD.
-VPRE   vpre   0      {rail*vdd}
-VHOLD  vhold  0      PWL(0 1 1u 1 1.01u 0)
-SPRE   xdut.vbias vpre vhold 0 preset
-.model preset sw vt=0.5 vh=0.1 ron=1k roff=1e15
+* The fixture holds VBIAS at the rail (rail = 0 at VSS, rail = 1 at VDD)
+* until 1 us and then releases it, 4 us before the first rise.
 
 .control
 set num_threads=1

@@ -14,10 +14,12 @@
 .include spice/powerdown.spice
 .include spice/lookahead.spice
 .include benches/fixture.inc
+.include benches/preset.inc
 
 * light = 0: 200 kHz with equal dwells (heavy load)
 * light = 1: VIN low 0.5 us before each ramp and high 40 us after it (light load)
 .param vdd=3.3 vddl=1.2 slope=0.5 light=0
+.param vbias_start={vdd-0.65}
 .param tstart=5u tfall=100n trise={1.5u/slope}
 .param thigh={light > 0.5 ? 40u : (5u-trise-tfall)/2}
 .param period={light > 0.5 ? trise+tfall+thigh+0.5u : 5u}
@@ -30,13 +32,7 @@
 VSRC   vsrc   0      PULSE(0.2 1.7 {tstart} {trise} {tfall} {thigh} {period})
 VPDL   pd_l   0      0
 
-* A bench switch holds VBIAS at VDD - 0.65 V until 1 us and then releases it.
-* An .ic alone is lost when the operating point needs ngspice's transient
-* fallback, which it does at the slow corner (design notes 3.13).
-VPRE   vpre   0      {vdd-0.65}
-VHOLD  vhold  0      PWL(0 1 1u 1 1.01u 0)
-SPRE   xdut.vbias vpre vhold 0 preset
-.model preset sw vt=0.5 vh=0.1 ron=1k roff=1e15
+* VBIAS is preset at VDD - 0.65 V by the fixture (vbias_start)
 
 .control
 set num_threads=1

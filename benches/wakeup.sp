@@ -14,8 +14,10 @@
 .include spice/powerdown.spice
 .include spice/lookahead.spice
 .include benches/fixture.inc
+.include benches/preset.inc
 
 .param vdd=3.3 vddl=1.2 slope=0.5 high=0
+.param vbias_start={vdd-0.65}
 .param period=10u tstart=5u tfall=100n
 .param trise={1.5u/slope} tdwell={(period-trise-tfall)/2}
 .param before=40 after=20
@@ -41,13 +43,7 @@ VTR1   vtr1   vlow   PULSE(0 1.5 {tstart} {trise} {tfall} {tdwell} {period} {bef
 VTR2   vsrc   vtr1   PULSE(0 1.5 {tresume} {trise} {tfall} {tdwell} {period} {after})
 VPDL   pd_l   0      PWL(0 0 {tsleep} 0 {tsleep+10n} {vddl} {twake} {vddl} {twake+10n} 0)
 
-* A bench switch holds VBIAS at VDD - 0.65 V until 1 us and then releases it.
-* An .ic alone is lost when the operating point needs ngspice's transient
-* fallback, which it does at the slow corner (design notes 3.13).
-VPRE   vpre   0      {vdd-0.65}
-VHOLD  vhold  0      PWL(0 1 1u 1 1.01u 0)
-SPRE   xdut.vbias vpre vhold 0 preset
-.model preset sw vt=0.5 vh=0.1 ron=1k roff=1e15
+* VBIAS is preset at VDD - 0.65 V by the fixture (vbias_start)
 
 .control
 set num_threads=1

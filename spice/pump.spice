@@ -180,9 +180,10 @@ XNOF2   offlvl  PD      VSS     VSS     sg13_hv_nmos w=0.3u l=0.45u ; minimum sw
 * out1 current on trim1, which sets MT1. While TRIP is high both hold, so out1
 * settles HOLD at VREF and out2 is balanced there (finding 17, design notes
 * 3.11). XPO1 and XPO2 are sized short of M2A and M2B so that MT1 and MT carry
-* about a third of the branch current at every corner and sample. That standing share scales with the tail, so a
-* change of the tail between the two phases moves out2's balance by only a
-* third of the branch current times that change.
+* about a third of the branch current at every corner and sample. That
+* standing share scales with the tail, so a change of the tail between the two
+* phases moves out2's balance by only a third of the branch current times that
+* change.
 XMT     out2p   trim    trims   VDD     sg13_hv_pmos w=1u l=10u     ; long, high output resistance
 XMTS    trims   PD      VDD     VDD     sg13_hv_pmos w=0.3u l=1u    ; small charge, low leakage
 XCAZ    trim    VDD     cap_cmim w=8.2u l=8.2u                      ; 0.1 pF to VDD (MT's source): light-load null settles, design notes 3.14

@@ -4,20 +4,15 @@
 
 .include spice/lookahead.spice
 .include benches/fixture.inc
+.include benches/preset.inc
 
 .param tfall=100n trise={1.5u/slope} tdwell={(period-trise-tfall)/2}
 
 VSRC     vsrc    0       PULSE(0.2 1.7 {tstart} {trise} {tfall} {tdwell} {period})
 VPDL     pd_l    0       0
 
-* VBIAS starts where the model settled: a bench switch holds it there until
-* 1 us and then releases it. An .ic alone is lost when the operating point
-* needs ngspice's transient fallback, which it does at the slow corner (design
-* notes 3.13).
-VPRE     vpre    0       {vbias0}
-VHOLD    vhold   0       PWL(0 1 1u 1 1.01u 0)
-SPRE     xdut.vbias vpre vhold 0 preset
-.model preset sw vt=0.5 vh=0.1 ron=1k roff=1e15
+* VBIAS starts where the model settled (preset by the fixture)
+.param vbias_start={vbias0}
 
 .control
 set num_threads=1
