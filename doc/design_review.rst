@@ -177,12 +177,15 @@ project that covers them.
        pair, the null moved +1.4 mV with TRIP high for 4 us and +24 mV with
        TRIP high for 40 us (typical).
      - blocks light load
-     - Not fixed in this version. A windowed pump that trims out2 at VREF
-       met the case on the schematic but stopped ngspice in the start-up
-       bench (design notes, section 3.10); pending item pump-timing.
+     - out1 is trimmed like out2, on its own node with HOLD parked at VREF,
+       so both outputs balance at VREF (design notes, sections 3.11 and
+       3.20). The null with TRIP high for 40 us is -2.17 and +1.04 mV at
+       3-sigma over 50 samples (macro's sign-off run of the fourth pump
+       attempt, schematic pump). The transfer share f still grows with
+       the TRIP-high time; pending item pump-timing.
      - rows timing_light_error and timing_light_mismatch, and row
        untrimmed_offset_long (offset bench, null with TRIP high for 40 us,
-       50 samples, pending)
+       50 samples)
    * - 18
      - The first-stage load swung its drain by 2 V and kicked PBIAS by -10
        and +9 mV at every trip and reset, and NBIAS by 3 mV through its leg.
@@ -212,12 +215,12 @@ project that covers them.
      - out2's PMOS half had 0.14 V of source-drain voltage at the fast
        corner during the pump phase.
      - minor
-     - No change to the circuit. With PUMP 0.35 V below VDD, the top of its
-       range, out2's PMOS mirror device keeps 0.131 V (slow), 0.152 V
-       (typical) and 0.182 V (fast) of source-drain voltage (pump_block,
-       schematic), above the 0.1 V, about 4 V_T, at which a weak-inversion
-       device saturates. The twin pump of the design notes, section 3.18,
-       which kept 0.19 V, is not landed.
+     - No change for this finding. With PUMP 0.35 V below VDD, the top of
+       its range, out2's PMOS mirror device keeps 0.121 V (slow) to 0.175 V
+       of source-drain voltage with the pump of the design notes, section
+       3.20 (pump_block, schematic pump, macro's sign-off run of that
+       tree), above the 0.1 V, about 4 V_T, at which a weak-inversion device
+       saturates. 1 um PMOS cascodes gave 0.097 V there and were not kept.
      - row out2_headroom (pump_block bench, out2_vsd_v) at every corner;
        the bench's compliance_pct figure gives the out2 copy's change over
        the PUMP range
@@ -232,10 +235,12 @@ project that covers them.
        window at typical, 0.5 V/us, and at rest at -198 mV after 240 cycles.
      - blocks heavy load
      - The cause is the steering charge drawn from the out2 cascode bias
-       lines (design notes, section 3.9). Not fixed in this version; pending
-       item pump-timing.
+       lines (design notes, section 3.9). Each line is now driven by a
+       source follower of a quiet reference leg (design notes, section
+       3.20): -0.03 to +2.55 mV at 200 kHz with drifts of 0.06 mV at most
+       (macro's sign-off run of the fourth pump attempt).
      - rows timing_heavy_error, timing_heavy_function and timing_heavy_drift
-       at every corner (pending)
+       at every corner
    * - 24
      - With VIN low for only 0.5 us before each ramp the comparator did not
        reset: the errors grew to -324 mV and from cycle 9 ZC stayed high.
