@@ -8,7 +8,13 @@
 .lib cornerCAP.lib cap_typ
 .include spice/comparator.spice
 .include spice/predictor.spice
-.param vdd=3.3 itail=100n vlow=0.485
+.include spice/arm.spice
+.param vdd=3.3 vddl=1.2 itail=100n vlow=0.485
+
+* The DC sweeps cross the first stage's snap, where a point can need more
+* than the default 50 Newton iterations (mismatch sample 18 at typical).
+.option itl2=200
+
 .csparam vdd={vdd}
 .csparam itail={itail}
 .csparam vlow={vlow}
@@ -17,6 +23,7 @@
 * Supplies and bias
 * ------------------------------------------------------------------------------
 VDD    vdd   0     {vdd}
+VDDL   vddl  0     {vddl}
 VPD    pd    0     0
 IREF   pbias 0     20n
 XPB    pbias pbias vdd vdd sg13_hv_pmos w=2u l=8u
@@ -38,7 +45,8 @@ CVP    vpred 0     100f
 VIN    src   0     DC 1.15 PULSE(0.2 1.7 2u 1.5u 100n 3u 5.1u)
 RIN    src   vin   1k
 
-XDUT   vin vpred tail pbias reset zc zcn trip pd vdd 0 comparator
+XDUT   vin vpred tail pbias reset edge pd vdd 0 comparator
+XARM   vddl edge zc zcn trip pd vdd vdd vddl 0 arm
 XGD1   gd    zc    vdd vdd sg13_hv_pmos w=4u l=0.4u
 XGD2   gd    zc    0   0   sg13_hv_nmos w=2u l=0.45u
 CGD    zc    0     20f
@@ -46,7 +54,7 @@ CGD    zc    0     20f
 * RESET from a predictor on the same input
 VPREF  pref  0     1.2
 RPREF  pref  pvref 1k
-XPRED  vin pvref ppred pbias reset pd vdd 0 predictor
+XPRED  vin pvref ppred pbias reset pd vdd vdd 0 predictor
 CPP    ppred 0     100f
 
 .control

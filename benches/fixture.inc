@@ -2,7 +2,7 @@
 * fixture.inc  sources, host bias and output load around the macro
 * ==============================================================================
 * The deck that includes this file defines vsrc (the ramp source node) and
-* pd_l, and sets vdd and vddl.
+* pd_l and arm, and sets vdd and vddl.
 
 VDD    vdd    0      {vdd}
 VDDL   vddl   0      {vddl}
@@ -24,7 +24,7 @@ XHM    ibias  hdiode 0      0      sg13_hv_nmos w=2u l=10u
 * ------------------------------------------------------------------------------
 * Macro and gate-driver input on ZC
 * ------------------------------------------------------------------------------
-XDUT   vin vref ibias pd_l zc zc_l vdd vddl 0 lookahead
+XDUT   vin vref ibias pd_l arm zc zc_l vdd vddl 0 lookahead
 XGD1   gd     zc     vdd    vdd    sg13_hv_pmos w=4u l=0.4u
 XGD2   gd     zc     0      0      sg13_hv_nmos w=2u l=0.45u
 CGD    zc     0      20f

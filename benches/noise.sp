@@ -8,13 +8,15 @@
 .lib cornerCAP.lib cap_typ
 .include spice/comparator.spice
 .include spice/predictor.spice
-.param vdd=3.3 itail=100n
+.include spice/arm.spice
+.param vdd=3.3 vddl=1.2 itail=100n
 .csparam vdd={vdd}
 
 * ------------------------------------------------------------------------------
 * Supplies and bias
 * ------------------------------------------------------------------------------
 VDD    vdd   0     {vdd}
+VDDL   vddl  0     {vddl}
 VPD    pd    0     0
 IREF   pbias 0     20n
 XPB    pbias pbias vdd vdd sg13_hv_pmos w=2u l=8u
@@ -33,9 +35,10 @@ VSRC   src   0     DC 1.2 AC 1
 RIN    src   vin   1k
 VREF   ref   0     1.2
 RREF   ref   vref  1k
-XPRED  vin vref vpred pbias reset pd vdd 0 predictor
+XPRED  vin vref vpred pbias reset pd vdd vdd 0 predictor
 
-XDUT   vin vpred tail pbias reset zc zcn trip pd vdd 0 comparator
+XDUT   vin vpred tail pbias reset edge pd vdd 0 comparator
+XARM   vddl edge zc zcn trip pd vdd vdd vddl 0 arm
 XGD1   gd    zc    vdd vdd sg13_hv_pmos w=4u l=0.4u
 XGD2   gd    zc    0   0   sg13_hv_nmos w=2u l=0.45u
 CGD    zc    0     20f

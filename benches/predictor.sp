@@ -26,6 +26,7 @@ XMbias   pbias pbias vdd vdd sg13_hv_pmos w=2u l=8u
 * ------------------------------------------------------------------------------
 * Power-down until 1 us, first rise at 2 us, then 100 kHz trapezoids
 Vpd      pd 0 pwl(0 {vdd} 1u {vdd} 1.005u 0)
+Vpdb     pdb 0 pwl(0 0 1u 0 1.005u {vdd})
 Vsource  vsource 0 pulse(0.2 1.7 2u {1.5u/slope} 100n {(10u-1.5u/slope-100n)/2} 10u)
 Rsource  vsource vin 1k
 Vrefsrc  vrefsrc 0 1.2
@@ -34,7 +35,7 @@ Rref     vrefsrc vref 1k
 * ------------------------------------------------------------------------------
 * Block and load
 * ------------------------------------------------------------------------------
-Xpred    vin vref vpred pbias reset pd vddblock 0 predictor
+Xpred    vin vref vpred pbias reset pd pdb vddblock 0 predictor
 * comparator inverting input, a PMOS gate of about 40 um2
 Cload    vpred 0 100f
 * the comparator's reset diode, with its own ammeter

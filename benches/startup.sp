@@ -11,6 +11,7 @@
 .include spice/bias.spice
 .include spice/sampler.spice
 .include spice/pump.spice
+.include spice/arm.spice
 .include spice/powerdown.spice
 .include spice/lookahead.spice
 .include benches/fixture.inc
@@ -27,6 +28,7 @@
 
 VSRC   vsrc   0      PULSE(0.2 1.7 {tstart} {trise} {tfall} {tdwell} {period})
 VPDL   pd_l   0      0
+VARM   arm    vddl   0
 
 * ------------------------------------------------------------------------------
 * VBIAS preset

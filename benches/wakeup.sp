@@ -11,6 +11,7 @@
 .include spice/bias.spice
 .include spice/sampler.spice
 .include spice/pump.spice
+.include spice/arm.spice
 .include spice/powerdown.spice
 .include spice/lookahead.spice
 .include benches/fixture.inc
@@ -42,6 +43,7 @@ VLOW   vlow   0      0.2
 VTR1   vtr1   vlow   PULSE(0 1.5 {tstart} {trise} {tfall} {tdwell} {period} {before})
 VTR2   vsrc   vtr1   PULSE(0 1.5 {tresume} {trise} {tfall} {tdwell} {period} {after})
 VPDL   pd_l   0      PWL(0 0 {tsleep} 0 {tsleep+10n} {vddl} {twake} {vddl} {twake+10n} 0)
+VARM   arm    vddl   0
 
 * VBIAS is preset at VDD - 0.65 V by the fixture (vbias_start)
 

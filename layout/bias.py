@@ -6,7 +6,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import Block  # noqa: E402
+from draw import TOP, Block  # noqa: E402
 
 block = Block("bias")
 
@@ -74,22 +74,30 @@ for offset, (low, high) in enumerate([("IBIAS", "PBIAS"), ("NBIAS", "NLEG")]):
 # ------------------------------------------------------------------------------
 # Both sit above the PMOS row. XCT's bottom plate and XCB's top plate reach the
 # VBIAS track straight down, XCT's top plate lands on the VDD rail and XCB's
-# bottom plate on the VSS rail.
+# bottom plate on the VSS rail. XCB is centred on a gap between the PMOS
+# row's stubs, where its VBIAS island lands, and its strap to VSS passes just
+# right of it.
 vbias_y = block.tracks["VBIAS"][0]
 cap_y = VDD_Y + 3.0
 xt1 = pmos_placed["XT1"]
 
 top_x = 1.0
-top_mim = block.cmim(28.8, 28.8, top_x, cap_y)
+top_mim = block.cmim(34.3, 34.3, top_x, cap_y)
 block.top_plate("VDD", top_mim, top_mim.center().x, VDD_Y)
 strap = pmos_placed["XK1"].box.left + 2.0
 block.rect("Metal5", strap - 0.5, vbias_y - 0.5, strap + 0.5, cap_y)
 block.bottom_plate("VBIAS", strap, vbias_y)
 
-bottom_x = top_x + 28.8 + 3.0
-bottom_mim = block.cmim(18.9, 18.9, bottom_x, cap_y)
-block.top_plate("VBIAS", bottom_mim, bottom_x + 1.5, vbias_y)
-sink = bottom_x + 18.9 - 1.0
+middle = top_x + 34.3 + 6.0
+bottom_mim = block.cmim(3.6, 3.6, middle - 3.6 / 2, cap_y)
+block.top_plate("VBIAS", bottom_mim, middle, vbias_y)
+
+# The strap runs on to the MIM's far edge and covers XCB's whole top plate,
+# because the kit draws that plate inside the MIM, and on a MIM of a few um it
+# is narrower than TopMetal1's 1.64 um minimum (TM1.a).
+block.rect("TopMetal1", middle - TOP / 2, bottom_mim.center().y, middle + TOP / 2, bottom_mim.top)
+
+sink = bottom_mim.right + 0.3
 block.rect("Metal5", sink - 0.5, VSS_Y, sink + 0.5, cap_y)
 block.bottom_plate("VSS", sink, VSS_Y)
 

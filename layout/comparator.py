@@ -18,15 +18,15 @@ NMOS_Y = 1.5
 GAP    = 1.2
 
 # PMOS nets on top, NMOS nets at the bottom, shared nets between them. OUT
-# runs between static nets, and STAGE and EDGE each between nets that move
-# their own way at the trip, so that no track couples a node to its own
-# inverse.
+# runs between static nets, EDGE between PDN and an empty slot, and STAGE
+# beside HSRC, which falls with it at the trip, so that no track couples a
+# node to its own inverse.
 nets = ["RSA", "RSB", "LOAD", "RESET", "PBIAS", "VIN", "VPRED", "TAIL",
-        "PD", "OUT", "PDN", "DIODE", "STAGE", "ZCN", "TRIP", "EDGE", "ZC",
-        "HSRC"]
+        "PD", "OUT", "PDN", "EDGE", None, "DIODE", "STAGE", "HSRC"]
 first = NMOS_Y + 2.0 + 0.45 + 0.75
 for index, net in enumerate(reversed(nets)):
-    block.track(net, first + 0.6 * index)
+    if net is not None:
+        block.track(net, first + 0.6 * index)
 top_track = first + 0.6 * (len(nets) - 1)
 PMOS_Y = top_track + 1.1 + 0.6
 VDD_Y  = PMOS_Y + 4.0 + 1.1
@@ -89,13 +89,10 @@ nmos_devices = [
 pmos_placed, pmos_x = block.row(pmos_devices, "pmosHV", 0, PMOS_Y, "below", "VDD", VDD_Y, GAP)
 nmos_placed, nmos_x = block.row(nmos_devices, "nmosHV", 0, NMOS_Y, "above", "VSS", VSS_Y, GAP)
 
-# Chain columns, PMOS over NMOS: gate, output, PMOS w, l, NMOS w, l
+# Inverter columns, PMOS over NMOS: gate, output, PMOS w, l, NMOS w, l
 columns = [
     ("PD",    "PDN",  0.5, 0.4, 0.5, 0.45),
     ("STAGE", "EDGE", 0.5, 4.0, 0.5, 1.0),
-    ("EDGE",  "ZCN",  1.0, 0.4, 0.5, 0.45),
-    ("ZCN",   "ZC",   4.0, 0.4, 2.0, 0.45),
-    ("ZCN",   "TRIP", 2.0, 0.4, 1.0, 0.45),
 ]
 x = max(pmos_x, nmos_x)
 for index, (gate, output, pw, pl, nw, nl) in enumerate(columns):
@@ -142,8 +139,8 @@ block.rect("ThickGateOx", tail_tap[0] - 2.4, VSS_Y - 0.9, max(taps) + 1.8, VDD_Y
 # ------------------------------------------------------------------------------
 # Ports
 # ------------------------------------------------------------------------------
-for net in ["VIN", "VPRED", "TAIL", "PBIAS", "RESET", "ZC", "ZCN", "TRIP", "PD",
-            "OUT", "STAGE"]:
+for net in ["VIN", "VPRED", "TAIL", "PBIAS", "RESET", "EDGE", "PD", "OUT",
+            "STAGE"]:
     y, x1, x2 = block.tracks[net]
     block.label(net, x1, y)
 block.label("VDD", right - 0.5, VDD_Y, "Metal1")

@@ -22,7 +22,7 @@ GAP    = 1.2
 # and STANDING, because beside VPRED its 10 fF kicked PBIAS by 5 mV at every
 # ramp.
 nets = ["PD", "PBIAS", "STANDING", "CANCEL", "VPRED", None, "SENSE", None,
-        "CLAMP", "REPLICA", "RESET", "VREF", "VIN"]
+        "CLAMP", "REPLICA", "RESET", "VREF", "VIN", "PDB", "COPYS"]
 first = NMOS_Y + 2.5 + 0.45 + 0.75
 for index, net in enumerate(reversed(nets)):
     if net is not None:
@@ -79,23 +79,48 @@ block.strip(reps[7], 1, "CLAMP", None)
 clamp, x = row([("XMclamp", 10.0, 1.0, "RESET", "SENSE", "CLAMP")],
                "nmosHV", 0.0, NMOS_Y, "above", "VSS", VSS_Y, ng=4)
 
-# Diode and copies are one array of 1 um fingers, two to a device around a
-# shared drain, with the diode's pair in the middle and a shorted dummy finger
-# at each end. One poly bar carries the sense node to every gate.
-drains = ["VPRED", "VPRED", "SENSE", "VPRED", "VPRED", "VPRED"]
-strips = ["VSS", "VSS"]
-for drain in drains:
-    strips += [drain, "VSS"]
-strips += ["VSS"]
-mirror = block.mos("XMmirror", "nmosHV", 14.0, 2.0, x, NMOS_Y, ng=14)
-for index, net in enumerate(strips):
-    block.strip(mirror, index, net, VSS_Y if net == "VSS" else None)
-block.gate(mirror, "SENSE", "above", fingers=range(1, 13), at=mirror.gates[6].center().x)
-for finger in [0, 13]:
-    point = mirror.gate("below", [finger], at=mirror.gates[finger].center().x)
-    block.rect("Metal1", point.x - 0.13, point.y - 0.08, point.x + 0.13, point.y + 0.08, "VSS")
-    block.stub("VSS", point.x, VSS_Y, point.y)
-x = mirror.strips[-1].right + 0.62 + 0.15 + GAP
+# Diode and copies are 1 um fingers, two to a device around a shared drain,
+# with the diode's pair in the middle. The copies' sources are on COPYS and the
+# diode's on VSS, so the diode has its own active between those of the copies,
+# and every active has a shorted dummy finger at each end. Each active has its
+# own poly bar on the sense node.
+def dummy(mos, finger, net):
+    """Shorted dummy finger, its gate contacted below and tied to net."""
+    point = mos.gate("below", [finger], at=mos.gates[finger].center().x)
+    block.rect("Metal1", point.x - 0.13, point.y - 0.08, point.x + 0.13, point.y + 0.08, net)
+    return point
+
+pieces = []
+for name, drains in [("XMcopyleft", ["VPRED", "VPRED"]),
+                     ("XMdiode", ["SENSE"]),
+                     ("XMcopyright", ["VPRED", "VPRED", "VPRED"])]:
+    source = "VSS" if name == "XMdiode" else "COPYS"
+    strips = [source, source]
+    for drain in drains:
+        strips += [drain, source]
+    strips += [source]
+    fingers = len(strips) - 1
+    mos = block.mos(name, "nmosHV", float(fingers), 2.0, x, NMOS_Y, ng=fingers)
+    for index, net in enumerate(strips[1:-1], start=1):
+        block.strip(mos, index, net, VSS_Y if net == "VSS" else None)
+    middle = mos.gates[fingers // 2].center().x
+    block.gate(mos, "SENSE", "above", fingers=range(1, fingers - 1), at=middle)
+    for finger, outer, inner in [(0, 0, 1), (fingers - 1, fingers, fingers - 1)]:
+        point = dummy(mos, finger, source)
+        if source == "VSS":
+            block.strip(mos, outer, "VSS", VSS_Y)
+            block.stub("VSS", point.x, VSS_Y, point.y)
+        else:
+            block.jumper("COPYS", (mos, outer), (mos, inner), point.y)
+    pieces.append(mos)
+    x = mos.box.right + GAP
+
+# Power-down switch of the copies, two fingers around COPYS
+switch = block.mos("XMcopysw", "nmosHV", 4.0, 0.45, x, NMOS_Y, ng=2)
+for index, net in enumerate(["VSS", "COPYS", "VSS"]):
+    block.strip(switch, index, net, VSS_Y if net == "VSS" else None)
+contact = block.gate(switch, "PDB", "above")
+x = contact.x + 0.15 + GAP
 
 # ------------------------------------------------------------------------------
 # Resistor
@@ -132,7 +157,7 @@ taps = [-0.6] + [mos.box.right + 0.8 for mos in pmos_placed.values()]
 for x in taps:
     block.tap("ntap1", x, VDD_Y)
 ptaps = [-0.6] + [mos.box.right + 0.6 for mos in list(clamp.values()) +
-                  [mirror] + list(rest.values())]
+                  pieces + [switch] + list(rest.values())]
 for x in ptaps:
     if abs(x - res_x - 2.5) > 5.0:
         block.tap("ptap1", x, VSS_Y)
@@ -142,7 +167,7 @@ block.rect("ThickGateOx", -2.4, VSS_Y - 0.9, max(taps) + 1.8, VDD_Y + 1.8)
 # ------------------------------------------------------------------------------
 # Ports
 # ------------------------------------------------------------------------------
-for net in ["VIN", "VREF", "VPRED", "PBIAS", "RESET", "PD"]:
+for net in ["VIN", "VREF", "VPRED", "PBIAS", "RESET", "PD", "PDB"]:
     y, x1, x2 = block.tracks[net]
     block.label(net, x1, y)
 block.label("VDD", -0.5, VDD_Y, "Metal1")

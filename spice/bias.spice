@@ -19,7 +19,7 @@ XRN    NLEG  NBIAS VSS rhigh w=0.5u l=30u             $ same filter on the NBIAS
 * ------------------------------------------------------------------------------
 * The tail is cut in series, never by its gate, so VBIAS keeps its charge
 * through power-down.
-XT1    TSRC  VBIAS VDD   VDD sg13_hv_pmos w=4u l=2u    $ weak inversion from 12 nA to about 1 uA
+XT1    TSRC  VBIAS VDD   VDD sg13_hv_pmos w=4u l=2u    $ weak inversion up to about 1 uA
 XT2    TAIL  PD    TSRC  VDD sg13_hv_pmos w=2u l=0.4u  $ series power-down switch
 XF1    FSRC  PBIAS VDD   VDD sg13_hv_pmos w=2.4u l=8u  $ 24 nA floor, trips early enough to pump from VBIAS at VDD
 XF2    TAIL  PD    FSRC  VDD sg13_hv_pmos w=1u l=0.4u  $ series power-down switch
@@ -27,10 +27,11 @@ XF2    TAIL  PD    FSRC  VDD sg13_hv_pmos w=1u l=0.4u  $ series power-down switc
 * ------------------------------------------------------------------------------
 * Compensation capacitor
 * ------------------------------------------------------------------------------
-* Split 70/30 between the rails so that VBIAS powers up near 0.7 VDD, where the
-* comparator trips (thesis, section 3.1).
-XCT    VDD   VBIAS cap_cmim w=28.8u l=28.8u           $ 1.26 pF to VDD
-XCB    VBIAS VSS   cap_cmim w=18.9u l=18.9u           $ 0.54 pF to VSS
+* Nearly all of Ccomp sits across the tail's gate and source, so VBIAS follows
+* a supply step and the tail current holds. The small part to VSS leaves
+* VBIAS at VDD at power-up, where the floor alone trips the comparator.
+XCT    VDD   VBIAS cap_cmim w=34.3u l=34.3u           $ 1.78 pF to VDD
+XCB    VBIAS VSS   cap_cmim w=3.6u l=3.6u             $ 20 fF to VSS, about 1 %
 
 * ------------------------------------------------------------------------------
 * Current-limit clamp

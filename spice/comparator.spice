@@ -2,7 +2,7 @@
 * comparator.spice  PMOS-input OTA, low-threshold stage and chain
 * ==============================================================================
 
-.subckt comparator VIN VPRED TAIL PBIAS RESET ZC ZCN TRIP PD VDD VSS
+.subckt comparator VIN VPRED TAIL PBIAS RESET EDGE PD VDD VSS
 
 * ------------------------------------------------------------------------------
 * Input pair and mirror
@@ -15,7 +15,7 @@ XM3    DIODE DIODE VSS   VSS sg13_hv_nmos w=1u l=2u    $ mirror, low Cgs on OUT 
 XM4    OUT   DIODE VSS   VSS sg13_hv_nmos w=1u l=2u    $ matched to XM3
 
 * Sets the switching charge near 30 fC, so the settled tail (Qsw over the
-* advance) stays well above the 12 nA floor at every corner.
+* advance) stays well above the 24 nA floor at every corner.
 XCQ    OUT   VSS   cap_cmim w=4.8u l=4.8u              $ 35 fF
 
 * ------------------------------------------------------------------------------
@@ -51,20 +51,15 @@ XM7    HSRC  EDGE  VSS   VSS sg13_hv_nmos w=0.5u l=0.45u
 * Power-down
 * ------------------------------------------------------------------------------
 XS2    OUT   PD    VSS   VSS sg13_hv_nmos w=0.5u l=0.45u $ OTA output held low
-XS3    STAGE PDN   VDD   VDD sg13_hv_pmos w=0.5u l=0.4u  $ stage held high, ZC low
+XS3    STAGE PDN   VDD   VDD sg13_hv_pmos w=0.5u l=0.4u  $ stage held high, EDGE low
 XPI1   PDN   PD    VDD   VDD sg13_hv_pmos w=0.5u l=0.4u  $ local PD complement
 XPI2   PDN   PD    VSS   VSS sg13_hv_nmos w=0.5u l=0.45u
 
 * ------------------------------------------------------------------------------
-* Inverter chain
+* Edge inverter
 * ------------------------------------------------------------------------------
+* EDGE goes to the arm block's latch, which drives ZC, ZCN and TRIP.
 XA1    EDGE  STAGE VDD   VDD sg13_hv_pmos w=0.5u l=4u  $ weak, limits crowbar at the trip
 XA2    EDGE  STAGE VSS   VSS sg13_hv_nmos w=0.5u l=1u
-XB1    ZCN   EDGE  VDD   VDD sg13_hv_pmos w=1u l=0.4u
-XB2    ZCN   EDGE  VSS   VSS sg13_hv_nmos w=0.5u l=0.45u
-XC1    ZC    ZCN   VDD   VDD sg13_hv_pmos w=4u l=0.4u  $ drives the gate-driver input
-XC2    ZC    ZCN   VSS   VSS sg13_hv_nmos w=2u l=0.45u
-XD1    TRIP  ZCN   VDD   VDD sg13_hv_pmos w=2u l=0.4u  $ sampler phase tap, matched to ZC
-XD2    TRIP  ZCN   VSS   VSS sg13_hv_nmos w=1u l=0.45u
 
 .ends comparator

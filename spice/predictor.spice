@@ -2,7 +2,7 @@
 * predictor.spice  capacitive first-order predictor with falling-edge clamp
 * ==============================================================================
 
-.subckt predictor VIN VREF VPRED PBIAS RESET PD VDD VSS
+.subckt predictor VIN VREF VPRED PBIAS RESET PD PDB VDD VSS
 
 * ------------------------------------------------------------------------------
 * Differentiator
@@ -18,11 +18,15 @@ XMstd    SENSE PBIAS    STANDING VDD sg13_hv_pmos w=2u l=8u      $ 20 nA unit
 * ------------------------------------------------------------------------------
 * Gain-five mirror and resistor
 * ------------------------------------------------------------------------------
-XMcopy1  VPRED SENSE    VSS VSS      sg13_hv_nmos w=2u l=2u      $ unit copy, saturated down to 0.3 V
-XMcopy2  VPRED SENSE    VSS VSS      sg13_hv_nmos w=2u l=2u      $ unit copy
-XMcopy3  VPRED SENSE    VSS VSS      sg13_hv_nmos w=2u l=2u      $ unit copy
-XMcopy4  VPRED SENSE    VSS VSS      sg13_hv_nmos w=2u l=2u      $ unit copy
-XMcopy5  VPRED SENSE    VSS VSS      sg13_hv_nmos w=2u l=2u      $ unit copy
+XMcopy1  VPRED SENSE    COPYS VSS    sg13_hv_nmos w=2u l=2u      $ unit copy, saturated down to 0.3 V
+XMcopy2  VPRED SENSE    COPYS VSS    sg13_hv_nmos w=2u l=2u      $ unit copy
+XMcopy3  VPRED SENSE    COPYS VSS    sg13_hv_nmos w=2u l=2u      $ unit copy
+XMcopy4  VPRED SENSE    COPYS VSS    sg13_hv_nmos w=2u l=2u      $ unit copy
+XMcopy5  VPRED SENSE    COPYS VSS    sg13_hv_nmos w=2u l=2u      $ unit copy
+
+* The copies are cut in power-down, since with VPRED resting at VREF through R
+* they would draw about 22 nA from the VREF pin.
+XMcopysw COPYS PDB      VSS VSS      sg13_hv_nmos w=4u l=0.45u   $ switch, 0.3 mV at 1.1 uA
 
 * 367 squares in eight legs, about 15 fF to the substrate
 XRpred   VREF VPRED VSS rhigh        w=0.5u l=18.7u b=7          $ 500 kOhm at 27 C, narrowest for least parasitic

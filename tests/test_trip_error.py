@@ -29,7 +29,7 @@ FIGURE_LINE = re.compile(r"^\s*\w+\s*=\s*\S+\s*$", re.MULTILINE)
 
 def run(*arguments, environment=None):
     env = {key: value for key, value in os.environ.items()
-           if key not in ("SIGNOFF_DIR", "SIGNOFF_VDD")}
+           if key not in ("SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VDDL")}
     env.update(environment or {})
     return subprocess.run([sys.executable, str(TOOL), *map(str, arguments)],
                           cwd=ROOT, env=env, capture_output=True, text=True)
@@ -137,6 +137,68 @@ def test_window_without_good_cycle():
     assert_failed(result, "no cycle with exactly one trip")
 
 
+def test_several_windows():
+    result = run(CASES / "bad.dat", "--vdd", 3.3, "--start", START,
+                 "--bad", "bad_cycles=5:6,1:2", "--error", "error_mv=1:1,4:4",
+                 "--error", "skips_bad_mv=5:6,1:2")
+    assert dict(figures(result)) == pytest.approx(
+        {"bad_cycles": 2, "error_mv": -3.0, "skips_bad_mv": 2.0}, abs=1e-4)
+
+
+def test_every_window_must_measure():
+    result = run(CASES / "bad.dat", "--vdd", 3.3, "--start", START,
+                 "--error", "error_mv=2:3,6:6")
+    assert_failed(result, "cycles 2:3 hold no cycle with exactly one trip")
+
+
+@pytest.mark.parametrize("option", ["--error", "--bad", "--extra"])
+def test_overlapping_windows(option):
+    result = run(CASES / "rings.dat", "--vdd", 3.3, "--vddl", 1.2, "--start", START,
+                 option, "figure=1:3,3:4")
+    assert result.returncode != 0
+    assert "overlapping windows" in result.stderr
+
+
+# ------------------------------------------------------------------------------
+# ZC_L edges
+# ------------------------------------------------------------------------------
+
+def test_extra_edges():
+    result = run(CASES / "rings.dat", "--vdd", 3.3, "--vddl", 1.2, "--start", START,
+                 "--extra", "extra_edges=1:6", "--extra", "late_extra=3:4,6:6",
+                 "--bad", "bad_cycles=1:6", "--error", "error_mv=1:6")
+    assert dict(figures(result)) == pytest.approx(
+        {"extra_edges": 3, "late_extra": 1, "bad_cycles": 0, "error_mv": 4.0}, abs=1e-4)
+
+
+def test_extra_edges_table(tmp_path):
+    table = tmp_path / "cycles.txt"
+    result = run(CASES / "rings.dat", "--vdd", 3.3, "--vddl", 1.2, "--start", START,
+                 "--extra", "extra_edges=1:6", "--table", table)
+    assert dict(figures(result)) == {"extra_edges": 3}
+
+    lines = table.read_text().splitlines()
+    assert lines[0].split()[-1] == "zc_l_edges"
+    assert [int(line.split()[-1]) for line in lines[1:]] == [1, 3, 1, 2, 1, 1]
+
+
+def test_extra_edges_from_environment():
+    result = run(CASES / "rings.dat", "--vdd", 3.3, "--start", START,
+                 "--extra", "extra_edges=1:6", environment={"SIGNOFF_VDDL": "1.2"})
+    assert dict(figures(result)) == {"extra_edges": 3}
+
+
+@pytest.mark.parametrize("case, arguments, message", [
+    ("known.dat", ["--vddl", 1.2], "lacks column v(zc_l), which --extra needs"),
+    ("rings.dat", [], "SIGNOFF_VDDL is not set"),
+    ("rings.dat", ["--vddl", 0], "is not positive"),
+])
+def test_extra_edges_inputs(case, arguments, message):
+    result = run(CASES / case, "--vdd", 3.3, "--start", START, *arguments,
+                 "--extra", "extra_edges=1:6")
+    assert_failed(result, message)
+
+
 # ------------------------------------------------------------------------------
 # Windows beyond the data
 # ------------------------------------------------------------------------------
@@ -146,6 +208,7 @@ def test_window_without_good_cycle():
     ("--bad", "late_bad_cycles=9:9"),
     ("--p2p", "p2p_mv=5:12"),
     ("--drift", "drift_mv=1:4,6:9"),
+    ("--error", "error_mv=1:2,9:9"),
 ])
 def test_window_beyond_data(option, figure):
     # cycle 9 trips but is cut short, so it is not complete

@@ -14,6 +14,7 @@ from dataclasses import dataclass
 import numpy as np
 
 COLUMNS        = ("time", "v(vin)", "v(vref)", "v(zc)")
+LOW_COLUMN     = "v(zc_l)"
 DEFAULT_FILE   = "trip.dat"
 DEFAULT_PERIOD = 10e-6
 
@@ -36,6 +37,7 @@ class Waveform:
     vin: np.ndarray
     vref: np.ndarray
     zc: np.ndarray
+    zc_l: np.ndarray = None
 
 
 @dataclass
@@ -44,17 +46,23 @@ class Cycle:
     edges: int
     time: float = math.nan
     error: float = math.nan
+    low_edges: int = None
 
     @property
     def good(self):
         return self.edges == 1
+
+    @property
+    def extra(self):
+        return max(0, self.low_edges - 1)
 
 
 # ------------------------------------------------------------------------------
 # Waveform
 # ------------------------------------------------------------------------------
 
-def read_waveform(path):
+def read_waveform(path, low_output=False):
+    wanted = COLUMNS + (LOW_COLUMN,) if low_output else COLUMNS
     names = None
     picks = []
     values = array("d")
@@ -76,11 +84,12 @@ def read_waveform(path):
                 if fields[0].startswith("#"):
                     continue
                 names = fields
-                missing = [name for name in COLUMNS if name not in names]
+                missing = [name for name in wanted if name not in names]
                 if missing:
                     raise MeasurementError(
-                        f"{path} line {number}: header lacks column {', '.join(missing)}")
-                picks = [names.index(name) for name in COLUMNS]
+                        f"{path} line {number}: header lacks column {', '.join(missing)}"
+                        + (", which --extra needs" if LOW_COLUMN in missing else ""))
+                picks = [names.index(name) for name in wanted]
                 continue
 
             # data row
@@ -104,7 +113,7 @@ def read_waveform(path):
     if not values:
         raise MeasurementError(f"{path} has a header but no data rows")
 
-    columns = np.frombuffer(values, dtype=float).reshape(-1, len(COLUMNS)).T
+    columns = np.frombuffer(values, dtype=float).reshape(-1, len(wanted)).T
     return Waveform(*columns)
 
 
@@ -114,7 +123,7 @@ def rising_edges(time, signal, threshold):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def cycle_errors(waveform, threshold, start, period):
+def cycle_errors(waveform, threshold, start, period, low_threshold=None):
     time = waveform.time
     if start < time[0]:
         raise MeasurementError(f"start {start:g} s lies before the first sample at {time[0]:g} s")
@@ -124,6 +133,14 @@ def cycle_errors(waveform, threshold, start, period):
     errors = 1e3 * np.interp(edges, time, waveform.vin - waveform.vref)
     slots = np.floor((edges - start) / period).astype(int)
 
+    # ZC_L edges, counted in the same slots as ZC
+    low_slots = None
+    if low_threshold is not None:
+        if waveform.zc_l is None:
+            raise MeasurementError(f"the waveform holds no {LOW_COLUMN}")
+        low_edges = rising_edges(time, waveform.zc_l, low_threshold)
+        low_slots = np.floor((low_edges - start) / period).astype(int)
+
     cycles = []
     for number in range(1, complete + 1):
         inside = np.flatnonzero(slots == number - 1)
@@ -131,6 +148,8 @@ def cycle_errors(waveform, threshold, start, period):
         if cycle.good:
             cycle.time = float(edges[inside[0]])
             cycle.error = float(errors[inside[0]])
+        if low_slots is not None:
+            cycle.low_edges = int(np.count_nonzero(low_slots == number - 1))
         cycles.append(cycle)
     return cycles
 
@@ -154,8 +173,13 @@ def good_errors(cycles, window):
     return errors
 
 
-def worst_error(cycles, window):
-    errors = good_errors(cycles, window)
+def worst_error(cycles, windows):
+    # every window must measure, and the windows are taken in cycle order, so
+    # a tie goes to the later cycle whatever order they were given in
+    errors = []
+    for window in sorted(windows):
+        good_errors(cycles, window)
+        errors += [cycle.error for cycle in window_cycles(cycles, window) if cycle.good]
     worst = errors[0]
     for error in errors[1:]:
         if abs(error) >= abs(worst) - TIE_MV:
@@ -163,8 +187,12 @@ def worst_error(cycles, window):
     return worst
 
 
-def bad_cycles(cycles, window):
-    return sum(not cycle.good for cycle in window_cycles(cycles, window))
+def bad_cycles(cycles, windows):
+    return sum(not cycle.good for window in windows for cycle in window_cycles(cycles, window))
+
+
+def extra_edges(cycles, windows):
+    return sum(cycle.extra for window in windows for cycle in window_cycles(cycles, window))
 
 
 def peak_to_peak(cycles, window):
@@ -181,31 +209,41 @@ def first_trip(cycles):
 
 
 def write_table(cycles, stream):
-    print(f"{'cycle':>6} {'edges':>5} {'time_s':>16} {'error_mv':>10}", file=stream)
+    low = bool(cycles) and cycles[0].low_edges is not None
+    print(f"{'cycle':>6} {'edges':>5} {'time_s':>16} {'error_mv':>10}"
+          + (f" {'zc_l_edges':>10}" if low else ""), file=stream)
     for cycle in cycles:
         if cycle.good:
-            print(f"{cycle.number:6d} {cycle.edges:5d} {cycle.time:16.9e} {cycle.error:10.4f}",
-                  file=stream)
+            row = f"{cycle.number:6d} {cycle.edges:5d} {cycle.time:16.9e} {cycle.error:10.4f}"
         else:
-            print(f"{cycle.number:6d} {cycle.edges:5d} {'-':>16} {'-':>10}", file=stream)
+            row = f"{cycle.number:6d} {cycle.edges:5d} {'-':>16} {'-':>10}"
+        if low:
+            row += f" {cycle.low_edges:10d}"
+        print(row, file=stream)
 
 
 # ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
 
-def figure_option(windows):
+def figure_option(windows=None):
+    # windows=None takes one or more windows, which must not overlap
     def parse(text):
         name, _, spans = text.partition("=")
         if not re.fullmatch(r"[A-Za-z_]\w*", name):
             raise argparse.ArgumentTypeError(f"no valid figure name in {text!r}")
         matches = [re.fullmatch(r"(\d+):(\d+)", span) for span in spans.split(",")]
-        if len(matches) != windows or not all(matches):
+        if not all(matches) or windows is not None and len(matches) != windows:
+            count = "one or more" if windows is None else str(windows)
             raise argparse.ArgumentTypeError(
-                f"{text!r} needs {windows} window(s) written as A:B")
+                f"{text!r} needs {count} window(s) written as A:B")
         parsed = [(int(match[1]), int(match[2])) for match in matches]
         if any(first < 1 or last < first for first, last in parsed):
             raise argparse.ArgumentTypeError(f"{text!r} needs 1 <= A <= B in every window")
+        if windows is None:
+            ordered = sorted(parsed)
+            if any(later[0] <= earlier[1] for earlier, later in zip(ordered, ordered[1:])):
+                raise argparse.ArgumentTypeError(f"{text!r} has overlapping windows")
         return name, parsed
     return parse
 
@@ -222,14 +260,20 @@ def parse_arguments(argv):
     parser.add_argument("file", nargs="?",
                         help=f"waveform file (default $SIGNOFF_DIR/{DEFAULT_FILE})")
     parser.add_argument("--vdd", type=float, help="supply in V (default $SIGNOFF_VDD)")
+    parser.add_argument("--vddl", type=float,
+                        help="logic supply in V for ZC_L, with --extra (default $SIGNOFF_VDDL)")
     parser.add_argument("--start", type=float, required=True,
                         help="time in s at which the rise of cycle 1 begins")
     parser.add_argument("--period", type=float, default=DEFAULT_PERIOD,
                         help="cycle period in s (default %(default)g)")
-    parser.add_argument("--error", type=figure_option(1), action="append", default=[],
-                        metavar="NAME=A:B", help="worst signed error in mV over cycles A to B")
-    parser.add_argument("--bad", type=figure_option(1), action="append", default=[],
-                        metavar="NAME=A:B", help="cycles without exactly one trip")
+    parser.add_argument("--error", type=figure_option(), action="append", default=[],
+                        metavar="NAME=A:B[,C:D...]",
+                        help="worst signed error in mV over cycles A to B (and C to D ...)")
+    parser.add_argument("--bad", type=figure_option(), action="append", default=[],
+                        metavar="NAME=A:B[,C:D...]", help="cycles without exactly one trip")
+    parser.add_argument("--extra", type=figure_option(), action="append", default=[],
+                        metavar="NAME=A:B[,C:D...]",
+                        help="rising ZC_L edges beyond one a cycle, summed over the cycles")
     parser.add_argument("--p2p", type=figure_option(1), action="append", default=[],
                         metavar="NAME=A:B", help="largest minus smallest error in mV")
     parser.add_argument("--drift", type=figure_option(2), action="append", default=[],
@@ -239,7 +283,8 @@ def parse_arguments(argv):
     parser.add_argument("--table", metavar="FILE", help="per-cycle table, '-' for stderr")
     options = parser.parse_args(argv)
 
-    names = [name for name, _ in options.error + options.bad + options.p2p + options.drift]
+    names = [name for name, _ in
+             options.error + options.bad + options.extra + options.p2p + options.drift]
     names += options.first
     if not names and options.table is None:
         parser.error("no figure requested")
@@ -251,6 +296,20 @@ def parse_arguments(argv):
     return parser, options
 
 
+def supply(value, option, variable):
+    if value is None:
+        text = os.environ.get(variable)
+        if not text:
+            raise MeasurementError(f"no {option} given and {variable} is not set")
+        try:
+            value = float(text)
+        except ValueError:
+            raise MeasurementError(f"{variable} {text!r} is not a number") from None
+    if not value > 0:
+        raise MeasurementError(f"supply {value:g} V is not positive")
+    return value
+
+
 def resolve_inputs(options):
     path = options.file
     if path is None:
@@ -259,18 +318,9 @@ def resolve_inputs(options):
             raise MeasurementError("no waveform file given and SIGNOFF_DIR is not set")
         path = os.path.join(folder, DEFAULT_FILE)
 
-    vdd = options.vdd
-    if vdd is None:
-        text = os.environ.get("SIGNOFF_VDD")
-        if not text:
-            raise MeasurementError("no --vdd given and SIGNOFF_VDD is not set")
-        try:
-            vdd = float(text)
-        except ValueError:
-            raise MeasurementError(f"SIGNOFF_VDD {text!r} is not a number") from None
-    if not vdd > 0:
-        raise MeasurementError(f"supply {vdd:g} V is not positive")
-    return path, vdd
+    vdd = supply(options.vdd, "--vdd", "SIGNOFF_VDD")
+    vddl = supply(options.vddl, "--vddl", "SIGNOFF_VDDL") if options.extra else None
+    return path, vdd, vddl
 
 
 def millivolts(value):
@@ -280,10 +330,12 @@ def millivolts(value):
 
 def figures(cycles, options):
     results = []
-    for name, (window,) in options.error:
-        results.append((name, millivolts(worst_error(cycles, window))))
-    for name, (window,) in options.bad:
-        results.append((name, str(bad_cycles(cycles, window))))
+    for name, windows in options.error:
+        results.append((name, millivolts(worst_error(cycles, windows))))
+    for name, windows in options.bad:
+        results.append((name, str(bad_cycles(cycles, windows))))
+    for name, windows in options.extra:
+        results.append((name, str(extra_edges(cycles, windows))))
     for name, (window,) in options.p2p:
         results.append((name, millivolts(peak_to_peak(cycles, window))))
     for name, (first, second) in options.drift:
@@ -307,9 +359,10 @@ def write_requested_table(cycles, target):
 def main(argv=None):
     parser, options = parse_arguments(argv)
     try:
-        path, vdd = resolve_inputs(options)
-        waveform = read_waveform(path)
-        cycles = cycle_errors(waveform, vdd / 2, options.start, options.period)
+        path, vdd, vddl = resolve_inputs(options)
+        waveform = read_waveform(path, low_output=vddl is not None)
+        cycles = cycle_errors(waveform, vdd / 2, options.start, options.period,
+                              None if vddl is None else vddl / 2)
 
         # table first, so it is there to debug a figure that fails
         if options.table is not None:

@@ -6,6 +6,7 @@
 * Supplies and bias
 * ------------------------------------------------------------------------------
 VDD      vdd     0       {vdd}
+VDDL     vddl    0       {vddl}
 VPD      pd      0       0
 IPB      pbias   0       20n
 XPB      pbias   pbias   vdd     vdd     sg13_hv_pmos w=2u l=8u
@@ -26,8 +27,9 @@ RR       vr      vref    1k
 * ------------------------------------------------------------------------------
 * Block, its predictor and its loads
 * ------------------------------------------------------------------------------
-XPRED    vin vref vpred pbias reset pd vdd 0 predictor
-XDUT     vin vpred tail pbias reset zc zcn trip pd vdd 0 comparator
+XPRED    vin vref vpred pbias reset pd vdd vdd 0 predictor
+XDUT     vin vpred tail pbias reset edge pd vdd 0 comparator
+XARM     vddl edge zc zcn trip pd vdd vdd vddl 0 arm
 XSAMP    vin vref trip vdd 0 sampler
 XGD1     gd      zc      vdd     vdd     sg13_hv_pmos w=4u l=0.4u
 XGD2     gd      zc      0       0       sg13_hv_nmos w=2u l=0.45u

@@ -10,6 +10,7 @@
 
 VSRC     vsrc    0       PULSE(0.2 1.7 {tstart} {trise} {tfall} {tdwell} {period})
 VPDL     pd_l    0       0
+VARM     arm     vddl    0
 
 * VBIAS starts where the model settled (preset by the fixture)
 .param vbias_start={vbias0}

@@ -21,7 +21,7 @@ RR       vr      vref    1k
 * ------------------------------------------------------------------------------
 * Block and its loads
 * ------------------------------------------------------------------------------
-XDUT     vin vref vpred pbias reset pd vdd 0 predictor
+XDUT     vin vref vpred pbias reset pd vdd vdd 0 predictor
 
 * comparator input gate on VPRED and the comparator's reset diode on RESET
 XGATE    gd      vpred   gs      gs      sg13_hv_pmos w=4u l=1u

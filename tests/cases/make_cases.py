@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 VDD    = 3.3
+VDDL   = 1.2
 VREF   = 1.2
 LOW    = 0.2
 HIGH   = 1.7
@@ -27,6 +28,7 @@ CROSS = (VREF - LOW) / SLOPE
 FILLERS = (0.37e-6, 1.1e-6, 1.63e-6, 2.45e-6, 4.2e-6, 5.05e-6, 7.3e-6, 8.8e-6, 9.6e-6)
 
 STANDARD = ("time", "v(vin)", "v(vref)", "v(zc)")
+WITH_LOW = ("time", "v(vin)", "v(vref)", "v(zc)", "v(zc_l)")
 SHUFFLED = ("time", "v(zc)", "v(vbias)", "v(vref)", "v(vin)")
 
 # ------------------------------------------------------------------------------
@@ -44,12 +46,18 @@ ORDERS = [("trip", error) for error in
 BAD = [("trip", 2.0), ("glitch", 1.5), ("none", 0.0), ("trip", -3.0),
        ("touch", 2.5), ("trip", 1.0)]
 
+# extra ZC_L pulses in the low dwell of a cycle, with ZC left alone
+RINGS = [("trip", 2.0), ("trip", -1.0, 2), ("trip", 4.0), ("trip", -3.0, 1),
+         ("trip", 1.5), ("trip", 0.5)]
+
 CASES = {
     # the last cycle is cut halfway, after its trip
     "known.dat":  (KNOWN, START + 8 * PERIOD + 5e-6, SHUFFLED, True),
     "orders.dat": (ORDERS, START + len(ORDERS) * PERIOD, STANDARD, False),
     "bad.dat":    (BAD, START + len(BAD) * PERIOD, STANDARD, False),
+    "rings.dat":  (RINGS, START + len(RINGS) * PERIOD, WITH_LOW, False),
 }
+RING_TIMES = (7.4e-6, 8.3e-6)
 
 
 # ------------------------------------------------------------------------------
@@ -79,7 +87,7 @@ def output_corners(cycles, early_pulse):
         corners += [(0.3e-6, 0.0), (0.3e-6 + 3 * EDGE, VDD), (0.35e-6, VDD),
                     (0.35e-6 + 3 * EDGE, 0.0)]
 
-    for number, (kind, error) in enumerate(cycles):
+    for number, (kind, error, *_) in enumerate(cycles):
         begin = START + number * PERIOD
         if kind == "none":
             continue
@@ -97,6 +105,16 @@ def output_corners(cycles, early_pulse):
     return corners
 
 
+def low_corners(cycles):
+    corners = []
+    for number, (_, _, *extra) in enumerate(cycles):
+        begin = START + number * PERIOD
+        for pulse in RING_TIMES[:extra[0] if extra else 0]:
+            corners += [(begin + pulse, 0.0), (begin + pulse + 3 * EDGE, VDDL),
+                        (begin + pulse + 20 * EDGE, VDDL), (begin + pulse + 23 * EDGE, 0.0)]
+    return corners
+
+
 def sample(corners, times):
     points = np.array(corners)
     return np.interp(times, points[:, 0], points[:, 1])
@@ -105,8 +123,9 @@ def sample(corners, times):
 def waveform(cycles, end, early_pulse):
     inputs = input_corners(len(cycles))
     outputs = output_corners(cycles, early_pulse)
+    rings = low_corners(cycles)
 
-    times = [time for time, _ in inputs + outputs]
+    times = [time for time, _ in inputs + outputs + rings]
     times += [START + number * PERIOD + filler
               for number in range(len(cycles)) for filler in FILLERS]
     times = np.unique(np.array(times + [0.25e-6, end]))
@@ -117,6 +136,8 @@ def waveform(cycles, end, early_pulse):
         "v(vin)":   sample(inputs, times),
         "v(vref)":  np.full(times.size, VREF),
         "v(zc)":    sample(outputs, times),
+        "v(zc_l)":  sample(outputs, times) * VDDL / VDD
+                    + (sample(rings, times) if rings else 0.0),
         "v(vbias)": 1.9 + 0.01 * times / times[-1],
     }
 
