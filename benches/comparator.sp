@@ -11,9 +11,10 @@
 .include spice/arm.spice
 .param vdd=3.3 vddl=1.2 itail=100n vlow=0.485
 
-* The DC sweeps cross the first stage's snap, where a point can need more
-* than the default 50 Newton iterations (mismatch sample 18 at typical).
-.option itl2=200
+* The DC sweeps cross the first stage's snap, where some mismatch samples
+* found no solution. 1 Tohm from every node to ground (a few pA against the
+* 20 nA on PBIAS) and more Newton iterations a sweep point let them converge.
+.option rshunt=1e12 itl2=200
 
 .csparam vdd={vdd}
 .csparam itail={itail}
