@@ -7,7 +7,7 @@ CONFIG  := signoff/lookahead.toml
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all settle crossings settle-crossings noise layout png plots model records sequencer flow test unit signoff pending clean
+.PHONY: all settle crossings settle-crossings noise ring-unarmed layout png plots model records sequencer flow test unit signoff pending clean
 
 all: settle
 
@@ -54,6 +54,14 @@ noise:
 	  $(SIGNOFF) sim tools/crossings.toml noise --corner $$corner --at itail=$$tail \
 	    --out build/noise/$$corner-$$tail | grep "^noise"; \
 	done; done
+
+# Ring bench with ARM tied high at typical and 0.5 V/us, the known behaviour
+# of the macro without ARM. The ring rows would also sweep arm_lead, which
+# does nothing with ARM tied, so it is held at one value.
+ring-unarmed: layout model
+	mkdir -p build/ring
+	$(SIGNOFF) sim $(CONFIG) ring --corner typical --at slope=0.5 --at armed=0 \
+	  --at arm_lead=50e-9 --out build/ring/unarmed | grep "^ring"
 
 # ------------------------------------------------------------------------------
 # Layout

@@ -157,6 +157,21 @@ name the run that made them. All runs so far are on the schematic.
    The time depends on the machine and on what else runs on it as much as
    on the decks; every one of these is over the 30-minute aim.
 
+2.5 Comparator bench's DC sweep across the snap
+   With the arm block in the comparator bench, two of its 50 mismatch
+   samples at typical (18 and 24, schematic) stopped in the DC sweep at
+   VPRED = 0.485 V with "timestep too small, trouble with node pbias" at
+   VIN = 0.481 V, next to where the first stage snaps over. With itl2=200
+   (more Newton iterations a sweep point) sample 18 passed, but sample 17
+   then stopped in the fine sweep at VPRED = VREF, so which sample fails
+   changes with any small change. With rshunt=1e12 (1 Tohm from every node
+   to ground, a few pA against the 20 nA on PBIAS) and the default itl2,
+   samples 17, 18 and 24 gave +5.25, -4.25 and -11.38 mV, sample 17 the
+   same as without the option. The next run of 50 samples then stopped at
+   sample 12 in the fine sweep at VREF ("trouble with node xdut.pdn"),
+   which passed with rshunt=1e12 and itl2=200 together (-2.25 mV). The
+   bench sets both.
+
 3. Pump and sampler
 -------------------
 
@@ -644,6 +659,30 @@ the drawn blocks extracted.
    temporary folder of its own (TMPDIR) for each call; three pairs of
    side-by-side runs then passed.
 
+6.10 Small MIM plates against TopMetal1 width
+   With Ccomp moved toward VDD, XCB in the bias block shrank to 3.6 um
+   (1.7 um in the planted fault bias_ccomp_size). The kit's cmim draws its
+   TopMetal1 plate inside the MIM, 0.54 um in at 3.6 um and 0.22 um in at
+   1.7 um, so a strap that stopped at the capacitor's centre left a tab
+   narrower than the 1.64 um of rule TM1.a, and the bias block failed DRC.
+   The strap is now 1.7 um wide and runs to the capacitor's far edge. XCB is
+   placed by its centre in a gap between the PMOS row's stubs, after its via
+   stack on the VBIAS track landed on a PBIAS stub, which the script's own
+   strap check stopped.
+
+6.11 Dummies beside a split source
+   The predictor's copies now take their source from COPYS through the
+   power-down switch, while the diode's source stays on VSS, so the diode
+   and the copies can no longer share one active strip. A shorted dummy
+   between two nets would be an extra device in LVS, since only dummies
+   with drain, gate and source on one net are dropped. The mirror is drawn
+   as three actives (copies 1 and 2, diode, copies 3 to 5), each with a
+   shorted dummy finger at both ends, and the diode stays in the middle.
+   One poly bar across all three would pass 0.12 um from the dummies' gate
+   ends, under the 0.18 um spacing. The four drawn blocks' configurations
+   end in SIGNOFF PASS with these scripts (block runs of this change,
+   extracted).
+
 7. Loop convergence at the fast corner
 --------------------------------------
 
@@ -799,3 +838,79 @@ the gain-five mirror onto an rhigh resistor.
    there is near 1.2 V/us. Not changed in this version. A pump phase of
    fixed length, as in the windowed pump of 3.10, would hold f, and with it
    S_crit, whatever the TRIP-high time.
+
+10. Converter waveforms
+-----------------------
+
+The ring, supply and power-up benches drive the macro as a buck converter in
+discontinuous mode does. Figures in this section come from `signoff sim` runs
+of those benches on the schematic, one corner at a time, on the tree of this
+change; the sign-off run gives them again with the four drawn blocks
+extracted.
+
+10.1 Ccomp's plate order and the operating point
+   With Ccomp moved toward VDD, a first netlist had both capacitors' PLUS
+   plate on VBIAS (XCT's MINUS on VDD). The operating point of the settle
+   bench at typical then gave NaN on every node. With XCT's PLUS on VDD, as
+   before, it converged. The kit's cap_cmim puts a 55 mohm resistor in
+   series at PLUS, and the cause was not found further; the capacitors keep
+   their PLUS plate on the rail where there is one.
+
+10.2 The ring re-trips the comparator without ARM
+   With ARM from the bench's controller the ring bench met its rows at every
+   corner on the schematic: at 1 V/us and ARM 50 ns before the fall +0.31,
+   +1.52 and -0.51 mV (typical, slow, fast), and at 0.5 V/us with ARM 30 ns
+   after the fall -1.10 mV at typical, each with no bad cycle and no extra
+   ZC_L edge, in about 109,000 time points for 35 cycles. The ring of the
+   bench dips to 0.94 V, 70 mV deeper than in the review's runs, because its
+   first trough comes 50 ns into the decay. With ARM tied high (typical,
+   0.5 V/us, the command of `make ring-unarmed` with --schematic) the loop
+   fell into a period-two pattern, one cycle tripping once 167 mV early and
+   the next three times: 19 of 35 cycles bad and 40 extra ZC_L edges. From
+   30 cycles the last window of the fast corner still drifted 0.35 mV, so
+   the bench runs 35.
+
+10.3 VBIAS through a supply step
+   With Ccomp split 70/30 a 0.3 V step of VDD moved the trip error by
+   +236 mV and -123 mV (design review, finding 27). With 1.78 pF to VDD and
+   20 fF to VSS the supply bench (VDD stepped toward the middle of its range
+   and back, 10 us edges, 1 V/us) gave, before the start-up of 10.4, a worst
+   error from the third cycle after each edge of +2.06, +3.82 and +4.51 mV
+   (typical, slow, fast) and no bad cycle. The first cycle after an edge
+   read +7.93, +10.31 and +3.46 mV, and the second, the first after the edge
+   has ended, up to +14.98 mV at slow, outside 12 mV, which the row does not
+   count. Start-up from VBIAS at VDD still met its rows at typical (+0.48 mV
+   over cycles 60 to 80).
+
+10.4 Cycles lost after power-up
+   From zero supplies with no preset the first cycles did not trip:
+   powerup_function read 1, 2 and 1 bad cycles (typical, slow, fast). PBIAS
+   rises with VDD, and the 20 nA of IBIAS alone took about 18 us at typical
+   to pull its gates down to the diode's level, so the floor and the
+   first-stage load were off for the first one or two ramps. A first
+   start-up, a capacitor from VDD on a node KICK that gated a pull-down on
+   PBIAS, with KICK emptied by a device on NBIAS, brought every cycle in
+   (no bad cycle at typical and slow), but KICK then had no path to VSS at
+   DC while NBIAS was low, and the operating point of the supply bench at
+   slow failed with NaN on every node. XSD now holds KICK as a diode, and
+   XSP mirrors three times the displacement current of the 50 fF XSC while
+   VDD rises. With it the power-up bench gave no bad cycle at any corner,
+   error_mv +0.50, +1.74 and -0.32 mV over cycles 60 to 80 and 17, 22 and
+   12 late trips (typical, slow, fast), and start-up from VBIAS at VDD at
+   slow met its rows (+1.68 mV). The operating point of the supply bench at
+   typical still failed with NaN on every node, and converged with a first
+   guess for PBIAS (.nodeset), which the preset now gives every bench that
+   has it. Power-down at the fast corner read 49.84 nA with VREF counted,
+   of which 2.17 nA is the pump's vcn reference leg, which stays on in
+   power-down so that the cascodes are ready at release.
+
+10.5 Pump line start-up, not landed
+   From zero supplies the pump's cascode lines came up only after about
+   175 us (design review, finding 30). A capacitor kick on vcpr, like that
+   of 10.4, brought the lines up by about 55 us and the trims by about
+   85 us, and moved the supply bench at typical by 0.002 mV and power-down
+   at fast by 0.0005 nA, but the operating point of the startup bench at
+   slow from VBIAS at VDD then failed, as in 10.4, and the kick was taken
+   out. The power-up rows are met without it: the error stays within 12 mV
+   from cycles 19, 23 and 16 on (typical, slow, fast, runs of 10.4), and the
+   slow lines cost only cycles before that.

@@ -250,3 +250,156 @@ project that covers them.
        and onto the first stage, so the reset takes about 90 ns at any tail.
      - rows timing_light_error, timing_light_function and
        timing_light_mismatch at every corner; comparator bench reset_ns
+
+4. Review of the first full build
+---------------------------------
+
+The build in which every part of the specification stood (four blocks drawn,
+model, sequencer with its flow, planted faults, datasheet) was reviewed by
+reading the netlists, benches, model, sequencer and layout scripts and by
+driving the macro with converter waveforms in decks kept outside the project
+(typical corner, extracted blocks; the slow-corner light-load cases from the
+same decks). The findings below name the bench, row or recorded run of this
+project that covers each. Findings 26, 28 and 31 to 33 are open and belong to
+the next piece of work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 25
+     - The switch node's ring after the crossing re-tripped the comparator,
+       and the sampler sampled the ring. Typical, 0.5 V/us, a damped ring of
+       0.8 V about the 1.7 V high level (5 MHz, 1 us decay) dipping to
+       1.01 V: 21 of 80 cycles tripped twice, the sampler took +475 to
+       +760 mV and the window read -65.4 mV.
+     - blocks use in discontinuous mode
+     - ARM input and the arm block's trip latch. The first trip is the
+       cycle's only one, and ZC, TRIP and ZC_L hold until the comparator
+       has reset with ARM high.
+     - ring bench, rows ring_error, ring_function and ring_edges at every
+       corner and ring_late_arm_error, ring_late_arm_function and
+       ring_late_arm_edges at typical; the same ring with ARM tied high is
+       recorded by ``make ring-unarmed`` (design notes, section 10)
+   * - 26
+     - The loop gain grows with the TRIP-high time. Slow, 1 V/us, VIN high
+       40 us: errors +358, -195, +112, -74 mV, then a period-two
+       alternation of 0.2 mV; S_crit about 1.07 V/us from the model with
+       the light-load timing.
+     - risks stability at light load
+     - Open.
+     - open; signoff/pending row pump-timing
+   * - 27
+     - VBIAS did not hold the tail's source-gate voltage through a supply
+       step. Typical, 0.5 V/us, VDD 3.3 to 3.0 V and back with 10 us edges:
+       +236 mV after the fall, -123 mV after the rise, 12 cycles outside
+       12 mV.
+     - blocks use on a supply with line transients
+     - Ccomp moved toward VDD: 1.78 pF from VBIAS to VDD and 20 fF to VSS,
+       about 1 %, so VBIAS follows the step. Ccomp stays split between the
+       rails.
+     - supply bench, rows supply_error and supply_function at every corner
+       (first_error_mv printed); startup rows from VBIAS at VDD
+   * - 28
+     - The null that the loop cannot trim was measured from a DC operating
+       point. Typical, light load, 1 V/us, 8 mismatch samples: sigma
+       3.63 mV against 0.54 mV in untrimmed_offset_long.
+     - risks untrimmed_offset
+     - Open.
+     - open
+   * - 29
+     - Power-down counted VDD and VDDL only, while the predictor's copies
+       drew about 22 nA from VREF.
+     - blocks powerdown_current counted at the pins
+     - Power-down switch in the copies' source. The power-down bench counts
+       the VREF pin's current by its magnitude.
+     - row powerdown_current (VDD, VDDL and VREF) at the fast corner, 70 C
+   * - 30
+     - From zero supplies with no preset, the pump's cascode line started
+       only after about 175 us.
+     - risks start-up and wake-up at the corners
+     - The cycles lost after power-up came from PBIAS, which IBIAS alone
+       pulled down in about 18 us. The bias block draws three times the
+       displacement current of a 50 fF capacitor from PBIAS while VDD
+       rises (design notes, section 10.4). A kick of the pump's lines was
+       tried and not landed (section 10.5).
+     - powerup bench, rows powerup_error and powerup_function at every
+       corner (late_trips printed)
+   * - 31
+     - The datasheet's stability figures and plots came from an earlier
+       pump and named no run.
+     - misleads a user
+     - Open.
+     - open
+   * - 32
+     - The sampler block bench opened the pump's park 50 ns before the trip,
+       where the pump opens it 1 to 2 ns after.
+     - minor
+     - Open.
+     - open
+   * - 33
+     - No wire loads between blocks at the top level.
+     - minor until the whole macro is drawn
+     - Open. The arm block carries its own wire loads on EDGE, Q, ZCN, TRIP
+       and ARMN.
+     - open; signoff/pending row pbias-step-extracted
+
+5. Review of the plan change for the ARM input
+----------------------------------------------
+
+The change that adds the ARM input was reviewed by reading the specification,
+the changed plan and the netlists, with cases worked by hand. The plan was
+fixed as below before the arm block was written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 34
+     - A latch cleared only when ARM rises never clears with ARM tied high:
+       79 of 80 cycles bad in the settle bench.
+     - would block every row
+     - The latch is reset by a comparator reset while ARM is high, so with
+       ARM high it follows the comparator.
+     - every bench of the specification ties ARM high (settle, startup,
+       wakeup, timing, powerdown and the block benches)
+   * - 35
+     - A reset forced at ARM's rise springs back as a false trip with VIN
+       still at 1.7 V.
+     - blocks use in a converter
+     - No forced reset. The latch clears only once the comparator has
+       reset on its own with ARM high.
+     - ring rows with ARM 50 ns before (every corner) and 30 ns after
+       (typical) the fall of VIN
+   * - 36
+     - ZC_L driven from the raw comparator chain carries the ring's extra
+       edges, which ends the sequencer's discard early.
+     - risks READY
+     - The latch sits before ZCN, and ZC_L is driven from ZCN.
+     - rows ring_edges and ring_late_arm_edges (ZC_L edges counted apart
+       from ZC's)
+   * - 37
+     - ARM can fall before the comparator trips, with the tail at its floor
+       after a start from VBIAS at VDD.
+     - blocks start-up with such a controller
+     - A trip after ARM has fallen still sets the latch, so the large
+       positive sample moves the tail up by the pump's bounded step.
+     - powerup bench (ARM 200 ns after the true crossing, late_trips
+       printed), rows powerup_error and powerup_function at every corner
+   * - 38
+     - A supply row of 12 mV in every cycle leaves the Ccomp split no
+       power-up role.
+     - would block the supply row
+     - The supply row asks for no lost cycle and 12 mV from the third cycle
+       after each edge.
+     - rows supply_error and supply_function; startup rows from VBIAS at VDD

@@ -21,7 +21,7 @@ GAP    = 1.2
 
 # PMOS nets on top, NMOS nets at the bottom, shared nets between them
 nets = ["TSRC", "FSRC", "KSRC", "PD", "TAIL", "VBIAS",
-        "PBIAS", "IBIAS", "NLEG", "SENSE", "LIFT", "NBIAS"]
+        "PBIAS", "IBIAS", "NLEG", "SENSE", "LIFT", "NBIAS", "KICK"]
 for index, net in enumerate(nets):
     block.track(net, 11.3 - 0.6 * index)
 
@@ -50,6 +50,8 @@ nmos = [
     ("XK5", 2.0, 10.0, "VSS", "SENSE", "NBIAS"),
     ("XK6", 1.0, 1.0,  "VSS", "SENSE", "SENSE"),
     ("XK7", 1.0, 1.0,  "VSS", "LIFT",  "SENSE"),
+    ("XSD", 1.0, 2.0,  "VSS", "KICK",  "KICK"),
+    ("XSP", 3.0, 2.0,  "VSS", "PBIAS", "KICK"),
 ]
 
 pmos_placed, pmos_end = block.row(pmos, "pmosHV", 0.0, PMOS_Y, "below", "VDD", VDD_Y, GAP)
@@ -102,18 +104,30 @@ block.rect("Metal5", sink - 0.5, VSS_Y, sink + 0.5, cap_y)
 block.bottom_plate("VSS", sink, VSS_Y)
 
 # ------------------------------------------------------------------------------
+# Start-up capacitor
+# ------------------------------------------------------------------------------
+# XSC sits above its mirror and left of the filter resistors, and its bottom
+# plate drops straight down to the KICK track beside XSP.
+kick_y = block.tracks["KICK"][0]
+kick = nmos_placed["XSP"].strips[-1].center().x + 1.5
+kick_mim = block.cmim(5.8, 5.8, kick - 4.8, cap_y)
+block.top_plate("VDD", kick_mim, kick_mim.center().x, VDD_Y)
+block.rect("Metal5", kick - 0.5, kick_y - 0.5, kick + 0.5, cap_y)
+block.bottom_plate("KICK", kick, kick_y)
+
+# ------------------------------------------------------------------------------
 # Rails, wells and taps
 # ------------------------------------------------------------------------------
 block.rail("VSS", VSS_Y, -1.0, max(right, sink + 0.5))
-block.rail("VDD", VDD_Y, -1.0, pmos_end)
+block.rail("VDD", VDD_Y, -1.0, max(pmos_end, kick_mim.center().x + 1.0))
 taps = [-0.6] + [mos.box.right + 0.8 for mos in pmos_placed.values()]
 for x in taps:
     block.tap("ntap1", x, VDD_Y)
-for mos in nmos_placed.values():
-    block.tap("ptap1", mos.box.right + 0.8, VSS_Y)
-block.tap("ptap1", -0.6, VSS_Y)
+ptaps = [-0.6] + [mos.box.right + 0.8 for mos in nmos_placed.values()]
+for x in ptaps:
+    block.tap("ptap1", x, VSS_Y)
 block.well(-0.6, PMOS_Y - 0.9, max(taps), VDD_Y)
-block.rect("ThickGateOx", -2.4, VSS_Y - 0.9, max(taps) + 1.8, VDD_Y + 1.8)
+block.rect("ThickGateOx", -2.4, VSS_Y - 0.9, max(taps + ptaps) + 1.8, VDD_Y + 1.8)
 
 # ------------------------------------------------------------------------------
 # Ports

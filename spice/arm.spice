@@ -11,9 +11,9 @@
 XI1    ARML   ARM    VDDL  VDDL sg13_hv_pmos w=1u l=0.4u
 XI2    ARML   ARM    VSS   VSS  sg13_hv_nmos w=0.5u l=0.45u
 XN1    ARMN   ARM    VSS   VSS  sg13_hv_nmos w=2u l=0.45u  $ 1.08 V drive must beat the PMOS
-XN2    ARMH   ARML   VSS   VSS  sg13_hv_nmos w=2u l=0.45u
+XN2    ARMH   ARML   VSS   VSS  sg13_hv_nmos w=2u l=0.45u  $ as XN1
 XP1    ARMN   ARMH   VDD   VDD  sg13_hv_pmos w=0.5u l=2u   $ weak cross-coupled load
-XP2    ARMH   ARMN   VDD   VDD  sg13_hv_pmos w=0.5u l=2u
+XP2    ARMH   ARMN   VDD   VDD  sg13_hv_pmos w=0.5u l=2u   $ as XP1
 
 * ------------------------------------------------------------------------------
 * Trip latch

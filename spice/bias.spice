@@ -15,6 +15,21 @@ XR3    NLEG  NLEG  VSS   VSS sg13_hv_nmos w=2u l=10u   $ NBIAS diode, 10 nA in w
 XRN    NLEG  NBIAS VSS rhigh w=0.5u l=30u             $ same filter on the NBIAS line
 
 * ------------------------------------------------------------------------------
+* PBIAS start-up
+* ------------------------------------------------------------------------------
+* From zero supplies PBIAS rises with VDD, and the 20 nA of IBIAS alone takes
+* about 15 us to pull its gates down to the diode's level, so the floor and
+* the first-stage load are off for the first ramps. While VDD rises, XSC's
+* displacement current flows in the diode XSD, and XSP pulls three times that
+* from PBIAS (about 250 nA for a 2 us ramp). A slower ramp kicks less but
+* leaves IBIAS more time. KICK rests at VSS on the diode, so no current flows
+* in operation or power-down; a rising supply step of 0.3 V in 10 us pulls
+* about 5 nA.
+XSC    VDD   KICK  cap_cmim w=5.8u l=5.8u             $ 50 fF
+XSD    KICK  KICK  VSS   VSS sg13_hv_nmos w=1u l=2u    $ diode, keeps KICK defined at DC
+XSP    PBIAS KICK  VSS   VSS sg13_hv_nmos w=3u l=2u    $ three times XSD
+
+* ------------------------------------------------------------------------------
 * Adaptive tail and floor
 * ------------------------------------------------------------------------------
 * The tail is cut in series, never by its gate, so VBIAS keeps its charge

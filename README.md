@@ -13,13 +13,14 @@ predictor advance.
 ## 1. Block diagram
 
 ```
- VIN ──┬────────────────────────────► comparator(+) ─► stage ─► chain ─► ZC
-       │                                  ▲(-)  ▲ TAIL  ▲ RESET     │  └─► ZCN ─► powerdown ─► ZC_L
-       └─► predictor ── VPRED ────────────┘     │       │          │ TRIP
- VREF ────┘    ▲ PBIAS  └── clamp current ──────┼───────┘          ▼
+ VIN ──┬────────────────────────────► comparator(+) ─► stage ─► EDGE ─► arm (latch) ─► chain ─► ZC
+       │                                  ▲(-)  ▲ TAIL  ▲ RESET                           │  └─► ZCN ─► powerdown ─► ZC_L
+       └─► predictor ── VPRED ────────────┘     │       │                                 │ TRIP
+ VREF ────┘    ▲ PBIAS  └── clamp current ──────┼───────┘                                 ▼
  IBIAS ─► bias ┴───────────────────────── bias (tail, floor, Ccomp, clamp) ◄─ VBIAS ◄─ hold switch ◄─ pump out2
                                                             sampler ─► HOLD ─► pump (follower of VREF)
- PD_L (1.2 V) ─► powerdown (level shifter) ─► PD to every block
+ PD_L (1.2 V) ─► powerdown (level shifter) ─► PD, PDB to every block
+ ARM  (1.2 V) ─► arm (level shifter) ─► hold input of the latch
 ```
 
 The circuit is hand-written SPICE on sg13_hv devices, cap_cmim and rhigh, one
@@ -46,6 +47,7 @@ late trip.
 | VREF  | input     | 1.2 V          | threshold, sinks the predictor's signal current   |
 | IBIAS | bias      | 20 nA          | reference current sunk by the host, also in power-down |
 | PD_L  | input     | VDDL logic     | power-down, active high                           |
+| ARM   | input     | VDDL logic     | low-side gate command; a trip is cleared only by a comparator reset while ARM is high, so a ring after ARM falls reaches neither ZC, ZC_L nor the sampler. Tie to VDDL where the command is not available |
 | ZC    | output    | VDD logic      | trip output to the gate driver                    |
 | ZC_L  | output    | VDDL logic     | the same edge for 1.2 V logic                     |
 | VDD   | supply    | 3.0 to 3.6 V   | analog supply                                     |
@@ -74,6 +76,14 @@ following table.
 | 100 kHz               | 10 us period, equal high and low dwells                  | settle, startup, wakeup |
 | heavy load            | 200 kHz, equal dwells                                    | timing, light = 0 |
 | light load            | VIN low 0.5 us before each ramp, high 40 us after it     | timing, light = 1 |
+| ring                  | 100 kHz, a damped ring of 0.8 V about the high level from the top of each ramp (5 MHz, 1 us decay), ARM from a controller | ring |
+| supply step           | 100 kHz, VDD stepped by 0.3 V (down at typical and fast, up at slow) and back with 10 us edges, each edge from the middle of a low dwell | supply |
+| power-up              | 100 kHz, VDD, VDDL, VREF and IBIAS ramped from zero in 2 us, no preset, ARM from the controller | powerup |
+
+Every bench of the specification ties ARM to VDDL. In the ring and power-up
+benches a controller drives ARM from a VDDL buffer: it raises ARM arm_lead
+before VIN falls (50 ns, or -30 ns for a rise after the fall) and drops it
+arm_hold after the true crossing (100 ns, 200 ns in the power-up bench).
 
 The trip error is V(VIN) minus V(VREF) at the instant ZC crosses VDD/2
 rising, so a positive error is a late trip. A window is settled when its mean

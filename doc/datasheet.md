@@ -16,26 +16,32 @@ onto Ccomp at the gate of the comparator's weak-inversion tail source. Cycle
 by cycle the tail settles where the comparator delay equals the predictor
 advance, and the residual trip error goes to zero. The predictor's
 falling-edge clamp also resets the comparator within about 100 ns of every
-fall of VIN, so the macro works with the short low times of a converter.
+fall of VIN, so the macro works with the short low times of a converter. A
+trip latch between the first stage and the output chain takes the low-side
+gate command on ARM: a trip is cleared only by a comparator reset while ARM is
+high, so the switch node's ring after ARM falls gives neither a second trip
+nor a second sample, and each converter cycle gets exactly one correction.
 
 ```
- VIN ──┬────────────────────────────► comparator(+) ─► stage ─► chain ─► ZC
-       │                                  ▲(-)  ▲ TAIL  ▲ RESET     │  └─► ZCN ─► powerdown ─► ZC_L
-       └─► predictor ── VPRED ────────────┘     │       │          │ TRIP
- VREF ────┘    ▲ PBIAS  └── clamp current ──────┼───────┘          ▼
+ VIN ──┬────────────────────────────► comparator(+) ─► stage ─► EDGE ─► arm (latch) ─► chain ─► ZC
+       │                                  ▲(-)  ▲ TAIL  ▲ RESET                           │  └─► ZCN ─► powerdown ─► ZC_L
+       └─► predictor ── VPRED ────────────┘     │       │                                 │ TRIP
+ VREF ────┘    ▲ PBIAS  └── clamp current ──────┼───────┘                                 ▼
  IBIAS ─► bias ┴───────────────────────── bias (tail, floor, Ccomp, clamp) ◄─ VBIAS ◄─ hold switch ◄─ pump out2
                                                             sampler ─► HOLD ─► pump (follower of VREF)
- PD_L (1.2 V) ─► powerdown (level shifter) ─► PD to every block
+ PD_L (1.2 V) ─► powerdown (level shifter) ─► PD, PDB to every block
+ ARM  (1.2 V) ─► arm (level shifter) ─► hold input of the latch
 ```
 
-The six blocks are listed in the following table. Every analog device is an
+The seven blocks are listed in the following table. Every analog device is an
 sg13_hv MOS transistor, a cap_cmim capacitor or an rhigh resistor.
 
 | Block      | Holds                                                                              | View at sign-off |
 |------------|------------------------------------------------------------------------------------|------------------|
-| predictor  | Cpred 200 fF, diode NMOS at 20 nA, five unit copies, R 500 kohm, cancel source, falling-edge clamp | extracted |
-| comparator | PMOS pair 4/1 um, NMOS mirror, 35 fF on the OTA output, first stage with hysteresis, chain, RESET copies | extracted |
-| bias       | IBIAS diode, tail 4/2 um in weak inversion, 24 nA floor, Ccomp 1.8 pF split between the rails, current-limit clamp | extracted |
+| predictor  | Cpred 200 fF, diode NMOS at 20 nA, five unit copies switched off in power-down, R 500 kohm, cancel source, falling-edge clamp | extracted |
+| comparator | PMOS pair 4/1 um, NMOS mirror, 35 fF on the OTA output, first stage with hysteresis, edge inverter, RESET copies | extracted |
+| arm        | ARM level shifter from VDDL, trip latch cleared by a reset while ARM is high, output chain for ZC, ZCN and TRIP | schematic |
+| bias       | IBIAS diode, tail 4/2 um in weak inversion, 24 nA floor, Ccomp 1.8 pF, about 99 % to VDD and 1 % to VSS, current-limit clamp, PBIAS start-up while VDD rises | extracted |
 | sampler    | Ssamp and Scomp transmission gates, Csamp 400 fF, half-overlapping drive          | extracted |
 | pump       | cascoded dual-output OTA, follower of VREF on HOLD, out1 and out2 each auto-zeroed on a trim node at VREF | schematic |
 | powerdown  | level shifter from PD_L, VBIAS hold switch, ZC_L inverter on VDDL                  | schematic |
@@ -52,6 +58,7 @@ late trip.
 | VREF  | input     | 1.2 V          | threshold, sinks the predictor's signal current         |
 | IBIAS | bias      | 20 nA          | reference current sunk by the host, also in power-down  |
 | PD_L  | input     | VDDL logic     | power-down, active high                                 |
+| ARM   | input     | VDDL logic     | low-side gate command; a trip is cleared only by a comparator reset while ARM is high. Tie to VDDL where the command is not available |
 | ZC    | output    | VDD logic      | trip output to the gate driver                          |
 | ZC_L  | output    | VDDL logic     | the same edge, rising with ZC, for 1.2 V logic          |
 | VDD   | supply    | 3.0 to 3.6 V   | analog supply                                           |
@@ -76,6 +83,10 @@ following table.
 | VIN low before each ramp    | 0.5 us or more (ramp-only low time of the converter)       |
 | VIN high after each crossing | 2 us (heavy load, 200 kHz) to 40 us or more (light load)  |
 | ZC load                     | gate-driver input, an sg13_hv inverter of 2/4 um and 20 fF |
+| ARM                         | low-side gate command at VDDL, high from before or up to 30 ns after the fall of VIN until 100 to 200 ns after the crossing, or tied to VDDL |
+| Ring after the ramp         | 0.8 V about the high level, 5 MHz, 1 us decay, with ARM driven |
+| Supply step                 | 0.3 V with 10 us edges                                     |
+| Power-up                    | every supply, VREF and IBIAS from zero in 2 us             |
 
 In a PFM buck the sensed node is low only while the low-side switch conducts,
 which is the ramp itself plus a short blanking, and it stays above VREF from
@@ -83,6 +94,21 @@ the crossing until the next burst. The 100 kHz benches with equal dwells are
 the specification's. The converter's timing envelope is checked at its two
 ends: 200 kHz with equal dwells (heavy load) and VIN low 0.5 us before each
 ramp and high 40 us after it (light load).
+
+In discontinuous mode the switch node rings after the low-side switch turns
+off, and the ring can take VIN back below VREF. ARM carries the low-side gate
+command. A trip sets the latch at any time, and only a comparator reset while
+ARM is high clears it, so after ARM falls the ring reaches neither ZC, ZC_L
+nor the sampler. The controller may raise ARM before VIN falls or shortly
+after it, and may drop ARM before the comparator has tripped (a start with
+the tail at its floor), since a late trip still sets the latch. With ARM tied
+to VDDL the macro is the plain adaptive comparator, and a ring that recrosses
+VREF breaks the loop. On the ring bench at typical and 0.5 V/us with ARM tied
+high (schematic, the command of `make ring-unarmed` run with --schematic on
+the tree of this change) the loop fell into a period-two pattern, one cycle tripping once 167 mV early
+and the next three times, with 19 of 35 cycles bad and 40 extra ZC_L edges.
+A user without the low-side gate command must keep VIN above VREF from the
+crossing to the next fall, for instance with a snubber that damps the ring.
 
 The corners are given in the following table. Slow is cold for headroom and
 fast is hot for leakage.
@@ -446,8 +472,11 @@ at the slow corner where the copies are still saturated. The comparator's
 tail device (4/2 um) is in weak inversion from the 24 nA floor to about
 1 uA, and the settled tail is 35 to 250 nA over corners and slopes. The floor
 is set by the trip condition from VBIAS at VDD, not by the loop. Csamp is
-400 fF with its switches sized with it, so Ron Csamp stays near 2 ns, and Ccomp
-is 1.8 pF split between the rails.
+400 fF with its switches sized with it, so Ron Csamp stays near 2 ns. Ccomp
+is 1.8 pF, 1.78 pF from VBIAS to VDD and 20 fF (about 1 %) to VSS, so VBIAS
+follows a supply step and the tail's source-gate voltage holds. The small
+part to VSS leaves VBIAS near VDD at power-up, where the floor alone trips
+the comparator.
 
 The loop's figures per corner are given in the following table. The tails
 and S_crit come from the model bench of section 4 (parameters from the
