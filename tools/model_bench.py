@@ -442,7 +442,7 @@ def settled_error(cycles, last):
     """Worst error of the last 10 cycles, their misses, and their drift from the 10 before."""
     window = (last - 9, last)
     try:
-        return (trip_error.worst_error(cycles, window), trip_error.bad_cycles(cycles, window),
+        return (trip_error.worst_error(cycles, [window]), trip_error.bad_cycles(cycles, [window]),
                 trip_error.drift(cycles, (last - 19, last - 10), window))
     except trip_error.MeasurementError as error:
         raise BenchError(str(error)) from None
