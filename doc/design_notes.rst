@@ -900,7 +900,11 @@ extracted.
    slow met its rows (+1.68 mV). The operating point of the supply bench at
    typical still failed with NaN on every node, and converged with a first
    guess for PBIAS (.nodeset), which the preset now gives every bench that
-   has it. Power-down at the fast corner read 49.84 nA with VREF counted,
+   has it. In the fresh-clone CI of commit 816d88b the same bench with the
+   drawn blocks extracted failed again ("trouble with preset-instance
+   spre"). The preset's switch, whose hysteresis Newton cannot follow, was
+   replaced by a conductance of 1 mS times the hold voltage, linear in the
+   node voltages, and the operating point of that deck then converged. Power-down at the fast corner read 49.84 nA with VREF counted,
    of which 2.17 nA is the pump's vcn reference leg, which stays on in
    power-down so that the cascodes are ready at release.
 
