@@ -104,6 +104,12 @@ fixed-seed mismatch samples at typical (timing_light_mismatch lists its 8
 samples one by one), and worst at names the case furthest toward the limit. The tables were written by tools/results_table.py from that
 run's values.csv files.
 
+The ring, supply and power-up rows, the ARM input, the PBIAS start-up and the
+new Ccomp split came after that run, and the tables below do not hold them
+yet. Their figures so far are the schematic runs of the design notes, section
+10, and the sign-off run of commit 3413212 on a fresh clone gives them with
+the drawn blocks extracted.
+
 The view column tells what was simulated. "extracted" is a bench of drawn
 blocks alone, from their extracted layouts. "mixed" is a bench that also holds
 the pump or the power-down block: the drawn blocks in it (predictor,

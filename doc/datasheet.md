@@ -136,6 +136,12 @@ mixed (the drawn blocks extracted, with the pump and power-down block as
 schematics, which are not drawn), schematic (the pump alone), model
 (section 7), RTL and routed (section 6). The tables were written by tools/results_table.py from the run's values.
 
+The ring, supply and power-up rows, the ARM input, the PBIAS start-up and the
+new Ccomp split came after that run, and the tables below do not hold them
+yet. Their figures so far are the schematic runs of the design notes, section
+10, and the sign-off run of commit 3413212 on a fresh clone gives them with
+the drawn blocks extracted.
+
 ### 4.1 Drawn blocks, extracted
 
 Each drawn block has its own configuration, which ran DRC (zero errors), LVS
