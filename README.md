@@ -107,8 +107,15 @@ run's values.csv files.
 The ring, supply and power-up rows, the ARM input, the PBIAS start-up and the
 new Ccomp split came after that run, and the tables below do not hold them
 yet. Their figures so far are the schematic runs of the design notes, section
-10, and the sign-off run of commit 3413212 on a fresh clone gives them with
-the drawn blocks extracted.
+10. The fresh-clone CI of commit 3413212 (exit 2, 3331 s, SIGNOFF FAIL for
+the macro, the four drawn blocks SIGNOFF PASS, faults caught) met them with
+the drawn blocks extracted: ring error -2.38 to +0.34 mV with no bad cycle
+and no extra ZC_L edge, supply error -10.41 mV at worst (slow) with no bad
+cycle, power-up error -2.08 to +0.65 mV with no bad cycle, power-down
+49.89 nA at fast with VREF counted. In the same run the wakeup bench at slow,
+70 C, and 6 of 8 samples of timing_light_mismatch gave no value (operating
+point), and model_agreement read 3.21 mV at fast; those rows stand in
+signoff/pending.
 
 The view column tells what was simulated. "extracted" is a bench of drawn
 blocks alone, from their extracted layouts. "mixed" is a bench that also holds
