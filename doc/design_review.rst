@@ -403,3 +403,26 @@ fixed as below before the arm block was written.
      - The supply row asks for no lost cycle and 12 mV from the third cycle
        after each edge.
      - rows supply_error and supply_function; startup rows from VBIAS at VDD
+
+6. Review of the supply-step claim
+----------------------------------
+
+The datasheet's supply-step claim was checked with a step 0.4 ms after a
+power-up from zero, in decks kept outside the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 39
+     - Datasheet and README claimed 12 mV through a supply step. The first
+       two cycles after each edge miss it, and at slow the third, 0.4 ms
+       after power-up.
+     - misleads users
+     - Claim narrowed.
+     - open; signoff/pending row supply-step-early-cycles

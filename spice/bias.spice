@@ -22,9 +22,12 @@ XRN    NLEG  NBIAS VSS rhigh w=0.5u l=30u             $ same filter on the NBIAS
 * the first-stage load are off for the first ramps. While VDD rises, XSC's
 * displacement current flows in the diode XSD, and XSP pulls three times that
 * from PBIAS (about 250 nA for a 2 us ramp). A slower ramp kicks less but
-* leaves IBIAS more time. KICK rests at VSS on the diode, so no current flows
-* in operation or power-down; a rising supply step of 0.3 V in 10 us pulls
-* about 5 nA.
+* leaves IBIAS more time. After power-up the diode empties KICK by
+* subthreshold conduction alone, so KICK stays above VSS for a long time, and
+* a rising supply step in that time lifts it further and pulls PBIAS down,
+* which moves the next trips. Once KICK rests at VSS no current flows in
+* operation or power-down, and a rising step of 0.3 V in 10 us pulls about
+* 5 nA.
 XSC    VDD   KICK  cap_cmim w=5.8u l=5.8u             $ 50 fF
 XSD    KICK  KICK  VSS   VSS sg13_hv_nmos w=1u l=2u    $ diode, keeps KICK defined at DC
 XSP    PBIAS KICK  VSS   VSS sg13_hv_nmos w=3u l=2u    $ three times XSD

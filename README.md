@@ -77,7 +77,7 @@ following table.
 | heavy load            | 200 kHz, equal dwells                                    | timing, light = 0 |
 | light load            | VIN low 0.5 us before each ramp, high 40 us after it     | timing, light = 1 |
 | ring                  | 100 kHz, a damped ring of 0.8 V about the high level from the top of each ramp (5 MHz, 1 us decay), ARM from a controller | ring |
-| supply step           | 100 kHz, VDD stepped by 0.3 V (down at typical and fast, up at slow) and back with 10 us edges, each edge from the middle of a low dwell | supply |
+| supply step           | 100 kHz, VDD stepped by 0.3 V (down at typical and fast, up at slow) and back with 10 us edges, each edge from the middle of a low dwell, the first one 40 cycles after a start from the DC operating point with the preset | supply |
 | power-up              | 100 kHz, VDD, VDDL, VREF and IBIAS ramped from zero in 2 us, no preset, ARM from the controller | powerup |
 
 Every bench of the specification ties ARM to VDDL. In the ring and power-up
@@ -110,12 +110,15 @@ yet. Their figures so far are the schematic runs of the design notes, section
 10. The fresh-clone CI of commit 3413212 (exit 2, 3331 s, SIGNOFF FAIL for
 the macro, the four drawn blocks SIGNOFF PASS, faults caught) met them with
 the drawn blocks extracted: ring error -2.38 to +0.34 mV with no bad cycle
-and no extra ZC_L edge, supply error -10.41 mV at worst (slow) with no bad
+and no extra ZC_L edge, supply error from the third cycle after each edge at
+worst -10.41 mV (slow, run started from a DC operating point) with no bad
 cycle, power-up error -2.08 to +0.65 mV with no bad cycle, power-down
-49.89 nA at fast with VREF counted. In the same run the wakeup bench at slow,
-70 C, and 6 of 8 samples of timing_light_mismatch gave no value (operating
-point), and model_agreement read 3.21 mV at fast; those rows stand in
-signoff/pending.
+49.89 nA at fast with VREF counted. The first two cycles after each supply
+edge fail the 12 mV, and so does the third after a rising edge at slow that
+follows a power-up from zero (datasheet, section 3). No first-cycle figure
+of that run was kept. In the same run the wakeup bench at slow, 70 C, and
+6 of 8 samples of timing_light_mismatch gave no value (operating point), and
+model_agreement read 3.21 mV at fast; those rows stand in signoff/pending.
 
 The view column tells what was simulated. "extracted" is a bench of drawn
 blocks alone, from their extracted layouts. "mixed" is a bench that also holds

@@ -67,8 +67,8 @@ late trip.
 
 ## 3. Operating conditions
 
-The conditions under which every figure of section 4 holds are given in the
-following table.
+The conditions under which the figures of section 4 hold are given in the
+following table. The supply-step row names the cycles where they do not.
 
 | Item                        | Range                                                      |
 |-----------------------------|------------------------------------------------------------|
@@ -85,7 +85,7 @@ following table.
 | ZC load                     | gate-driver input, an sg13_hv inverter of 2/4 um and 20 fF |
 | ARM                         | low-side gate command at VDDL, high from before or up to 30 ns after the fall of VIN until 100 to 200 ns after the crossing, or tied to VDDL |
 | Ring after the ramp         | 0.8 V about the high level, 5 MHz, 1 us decay, with ARM driven |
-| Supply step                 | 0.3 V with 10 us edges                                     |
+| Supply step                 | 0.3 V with 10 us edges. The trip error is outside 12 mV in the first two cycles after each edge. After a rising edge at slow that follows a power-up from zero, it is outside 12 mV in the third cycle too. How long after power-up this lasts has not been measured |
 | Power-up                    | every supply, VREF and IBIAS from zero in 2 us             |
 
 In a PFM buck the sensed node is low only while the low-side switch conducts,
@@ -142,12 +142,15 @@ yet. Their figures so far are the schematic runs of the design notes, section
 10. The fresh-clone CI of commit 3413212 (exit 2, 3331 s, SIGNOFF FAIL for
 the macro, the four drawn blocks SIGNOFF PASS, faults caught) met them with
 the drawn blocks extracted: ring error -2.38 to +0.34 mV with no bad cycle
-and no extra ZC_L edge, supply error -10.41 mV at worst (slow) with no bad
+and no extra ZC_L edge, supply error from the third cycle after each edge at
+worst -10.41 mV (slow, run started from a DC operating point) with no bad
 cycle, power-up error -2.08 to +0.65 mV with no bad cycle, power-down
-49.89 nA at fast with VREF counted. In the same run the wakeup bench at slow,
-70 C, and 6 of 8 samples of timing_light_mismatch gave no value (operating
-point), and model_agreement read 3.21 mV at fast; those rows stand in
-signoff/pending.
+49.89 nA at fast with VREF counted. The first two cycles after each supply
+edge fail the 12 mV, and so does the third after a rising edge at slow that
+follows a power-up from zero (section 3). No first-cycle figure of that run
+was kept. In the same run the wakeup bench at slow, 70 C, and 6 of 8 samples
+of timing_light_mismatch gave no value (operating point), and
+model_agreement read 3.21 mV at fast; those rows stand in signoff/pending.
 
 ### 4.1 Drawn blocks, extracted
 
@@ -487,7 +490,8 @@ tail device (4/2 um) is in weak inversion from the 24 nA floor to about
 is set by the trip condition from VBIAS at VDD, not by the loop. Csamp is
 400 fF with its switches sized with it, so Ron Csamp stays near 2 ns. Ccomp
 is 1.8 pF, 1.78 pF from VBIAS to VDD and 20 fF (about 1 %) to VSS, so VBIAS
-follows a supply step and the tail's source-gate voltage holds. The small
+follows a supply step and the trip error is back within 12 mV from the third
+cycle after a 0.3 V edge, with the exception given in section 3. The small
 part to VSS leaves VBIAS near VDD at power-up, where the floor alone trips
 the comparator.
 
