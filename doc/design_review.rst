@@ -420,9 +420,9 @@ power-up from zero, in decks kept outside the project.
      - Fix
      - Covered by
    * - 39
-     - Datasheet and README claimed 12 mV through a supply step. The first
-       two cycles after each edge miss it, and at slow the third, 0.4 ms
-       after power-up.
-     - misleads users
-     - Claim narrowed.
+     - Datasheet and README claimed 12 mV for supply steps. Cycle 2 after
+       each edge misses it, cycle 1 at typical and slow, cycle 3 at slow
+       0.4 ms after power-up.
+     - documents only
+     - Narrowed.
      - open; signoff/pending row supply-step-early-cycles

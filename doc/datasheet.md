@@ -85,7 +85,7 @@ following table. The supply-step row names the cycles where they do not.
 | ZC load                     | gate-driver input, an sg13_hv inverter of 2/4 um and 20 fF |
 | ARM                         | low-side gate command at VDDL, high from before or up to 30 ns after the fall of VIN until 100 to 200 ns after the crossing, or tied to VDDL |
 | Ring after the ramp         | 0.8 V about the high level, 5 MHz, 1 us decay, with ARM driven |
-| Supply step                 | 0.3 V with 10 us edges. The trip error is outside 12 mV in the first two cycles after each edge. After a rising edge at slow that follows a power-up from zero, it is outside 12 mV in the third cycle too. How long after power-up this lasts has not been measured |
+| Supply step                 | 0.3 V with 10 us edges. The trip error is outside 12 mV in the second cycle after each edge at every corner, and in the first at typical and slow (section 4). After a rising edge at slow that follows a power-up from zero, it is outside 12 mV in the third cycle too. How long after power-up this lasts has not been measured |
 | Power-up                    | every supply, VREF and IBIAS from zero in 2 us             |
 
 In a PFM buck the sensed node is low only while the low-side switch conducts,
@@ -145,12 +145,24 @@ the drawn blocks extracted: ring error -2.38 to +0.34 mV with no bad cycle
 and no extra ZC_L edge, supply error from the third cycle after each edge at
 worst -10.41 mV (slow, run started from a DC operating point) with no bad
 cycle, power-up error -2.08 to +0.65 mV with no bad cycle, power-down
-49.89 nA at fast with VREF counted. The first two cycles after each supply
-edge fail the 12 mV, and so does the third after a rising edge at slow that
-follows a power-up from zero (section 3). No first-cycle figure of that run
-was kept. In the same run the wakeup bench at slow, 70 C, and 6 of 8 samples
-of timing_light_mismatch gave no value (operating point), and
-model_agreement read 3.21 mV at fast; those rows stand in signoff/pending.
+49.89 nA at fast with VREF counted. In the same run the wakeup bench at
+slow, 70 C, and 6 of 8 samples of timing_light_mismatch gave no value
+(operating point), and model_agreement read 3.21 mV at fast; those rows
+stand in signoff/pending.
+
+The supply bench's cycles right after each edge, which its rows do not count,
+come from the fresh-clone CI of commit ec688e4 (`bash .ci/run`, 23 December
+2026, exit 0, 3046 s, SIGNOFF OPEN for the macro), whose circuits are those
+of 3413212. They are given in the following table (mixed view, the bench
+started from a DC operating point). Every cycle tripped exactly once. After a
+rising edge at slow that follows a power-up from zero, the third cycle is
+outside 12 mV too, and no run of this project has a figure for that case.
+
+| Corner  | Step         | Cycles 1 and 2 after the step (mV) | Cycles 1 and 2 after the step back (mV) | Worst from the third cycle (mV) |
+|---------|--------------|------------------------------------|-----------------------------------------|---------------------------------|
+| typical | 3.3 to 3.0 V | +13.56, +24.86                     | -13.83, -25.07                          | -1.49                           |
+| slow    | 3.0 to 3.3 V | -18.90, -24.72                     | +20.05, +24.01                          | -10.41                          |
+| fast    | 3.6 to 3.3 V | +5.08, +15.96                      | -8.23, -18.06                           | -9.92                           |
 
 ### 4.1 Drawn blocks, extracted
 
