@@ -118,11 +118,12 @@ slow, 70 C, and 6 of 8 samples of timing_light_mismatch gave no value
 (operating point), and model_agreement read 3.21 mV at fast; those rows
 stand in signoff/pending. The fresh-clone CI of commit ec688e4 (23 December
 2026, exit 0, 3046 s, SIGNOFF OPEN for the macro, circuits as in 3413212)
-gave the same -10.41 mV. In the two cycles after each supply edge, which the
-supply rows do not count, the error reached -25.07 mV (typical). The second
-cycle is outside 12 mV at every corner and the first at typical and slow
-(datasheet, section 4). After a rising edge at slow that follows a power-up
-from zero the third is outside 12 mV too (datasheet, section 3).
+gave the same -10.41 mV in the mixed view. In the two cycles after each
+supply edge the error reached -25.07 mV (typical), and the supply rows do
+not count those cycles. The second cycle is outside 12 mV at every corner
+and the first at typical and slow (datasheet, section 4). After a rising
+edge at slow that follows a power-up from zero the third is outside 12 mV
+too (datasheet, section 3).
 
 The view column tells what was simulated. "extracted" is a bench of drawn
 blocks alone, from their extracted layouts. "mixed" is a bench that also holds
